@@ -1,0 +1,41 @@
+# ------------------------------------------------------------------------------
+# Makefile    Kustun VCO: build, typical run, tests and sign-off
+# ------------------------------------------------------------------------------
+export PDK_ROOT ?= /opt/pdk
+export PDK      := ihp-sg13g2
+export PATH     := $(CURDIR)/build/venv/bin:$(PATH)
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all build typical test signoff check pending clean
+
+# ---- default: the whole VCO at typical
+all: typical
+
+build: build/venv/bin/python
+
+build/venv/bin/python:
+	python3 -m venv build/venv
+	build/venv/bin/python -m pip install --quiet --disable-pip-version-check numpy pytest
+
+typical: build
+	signoff sim signoff/kustun.toml function --corner tt
+
+# ---- tests and sign-off, as CI runs them
+test: build
+	python -m pytest -q tests
+
+signoff: build
+	@set -e; for config in $(CONFIGS); do \
+	    echo "==== signoff run $$config"; \
+	    signoff run $$config; \
+	done
+
+pending:
+	@echo "==== signoff/pending (figures and parts not yet met)"
+	@cat signoff/pending
+
+check: test signoff pending
+
+clean:
+	rm -rf build

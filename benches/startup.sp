@@ -1,0 +1,71 @@
+Kustun startup bench: lowest and highest codes from enable, 1 mV imbalance
+*-------------------------------------------------------------------------------
+* startup.sp    start-up from enable at codes 0 and 15
+*-------------------------------------------------------------------------------
+.include spice/kustun_coil.sp
+.include spice/kustun_vco.sp
+.include benches/divider_load.sp
+
+.param code = 0
+
+*---- supplies
+vsup       vdd_src   0        {vdd}
+rsup       vdd_src   vdd      0.2
+vsupd      vddd_src  0        {vddd}
+rsupd      vddd_src  vddd     1
+
+*---- control and trim pins
+* The code is written with EN low, so the DC point holds the settled Vcnt2.
+vvcnt1     vcnt1_src 0        {vdd-1.0}
+rvcnt1     vcnt1_src vcnt1    1k
+vtrim0     t0_src    0        {vddd*code}
+vtrim1     t1_src    0        {vddd*code}
+vtrim2     t2_src    0        {vddd*code}
+vtrim3     t3_src    0        {vddd*code}
+rtrim0     t0_src    trim0    1k
+rtrim1     t1_src    trim1    1k
+rtrim2     t2_src    trim2    1k
+rtrim3     t3_src    trim3    1k
+ven        en_src    0        pwl(0 0 1n 0 1.1n {vddd})
+ren        en_src    en       1k
+
+*---- VCO and loads
+xvco  vdd vddd 0 vcnt1 trim0 trim1 trim2 trim3 en outp outn det rep  kustun_vco
+xdiv  vdd 0 outp outn  divider_load
+cdet       det       0        2p
+rdet       det       0        1meg
+crep       rep       0        2p
+rrep       rep       0        1meg
+
+* 1 mV differential imbalance at enable
+.ic v(xvco.tp)=0.0005 v(xvco.tn)=-0.0005
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+save v(xvco.tp) v(xvco.tn) v(xvco.vcnt2)
+
+* lowest code
+alterparam code = 0
+reset
+tran 2p 201n 0 2p
+let tank = v(xvco.tp) - v(xvco.tn)
+wrdata startup_low.txt tank
+meas tran vcnt2_low_start find v(xvco.vcnt2) at=0.9n
+meas tran vcnt2_low_end   find v(xvco.vcnt2) at=151n
+let vcnt2_kick_low_mv = 1000 * abs(vcnt2_low_end - vcnt2_low_start)
+print vcnt2_kick_low_mv
+
+* highest code
+alterparam code = 1
+reset
+tran 2p 201n 0 2p
+let tank = v(xvco.tp) - v(xvco.tn)
+wrdata startup_high.txt tank
+meas tran vcnt2_high_start find v(xvco.vcnt2) at=0.9n
+meas tran vcnt2_high_end   find v(xvco.vcnt2) at=151n
+let vcnt2_kick_high_mv = 1000 * abs(vcnt2_high_end - vcnt2_high_start)
+print vcnt2_kick_high_mv
+.endc
+.end

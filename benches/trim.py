@@ -1,0 +1,118 @@
+# ------------------------------------------------------------------------------
+# trim.py    tester trim at 3.3 V, 27 C and corner confirmation
+# ------------------------------------------------------------------------------
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import vco_deck  # noqa: E402
+from kustun import leeson, spice, tester, waveform  # noqa: E402
+from kustun.errors import SimulationError  # noqa: E402
+
+# ---- tester settings
+# The reading target is eta x A/2 for A = 1.0 V, plus the DC drop of one
+# coil half (1.53 ohm at about 4.5 mA), which the replica on CT sees and the
+# tank followers do not.
+TARGET_AMPLITUDE = 1.0
+ETA_NOMINAL = 0.90
+COIL_DROP = 0.0069
+TARGET_READING = ETA_NOMINAL * TARGET_AMPLITUDE / 2 + COIL_DROP
+TESTER = vco_deck.Condition(3.3, 1.2, 27.0)
+MID_CODE = 8
+
+# ---- confirmation points, below the supply
+VCNT1_OFFSETS = (1.7, 1.0, 0.3)
+OFFSET_FREQUENCY = 1e6
+BAND_CENTRE = 2441.75e6
+
+folder = Path(os.environ["SIGNOFF_DIR"])
+corner = vco_deck.corner_condition()
+
+
+# ---- tester reads
+reads = {}
+
+
+def read(code):
+    run = vco_deck.transient(folder, f"read{len(reads)}_code{code:02d}", code, TESTER.vdd - 1.0, TESTER)
+    reads[code] = run
+    return run.reading
+
+
+result = tester.trim(read, TARGET_READING)
+chosen = result.code
+neighbour = [code for code, _ in result.sequence[-2:] if code != chosen]
+neighbour = neighbour[0] if neighbour else result.sequence[-1][0]
+print(f"trim_code = {chosen}")
+print(f"trim_reads = {result.reads}")
+print(f"trim_out_of_range = {int(result.out_of_range)}")
+for code, run in sorted(reads.items()):
+    print(f"read_code{code:02d}_v = {run.reading:.5f}")
+
+# ---- untrimmed spread and regime, from the tester's reads
+untrimmed = reads[MID_CODE] if MID_CODE in reads else read(MID_CODE) and reads[MID_CODE]
+print(f"untrimmed_amp_v = {untrimmed.amplitude:.4f}")
+a, b = reads[chosen], reads[neighbour]
+amplitude_step = (b.amplitude - a.amplitude) / a.amplitude
+current_step = (b.core_current - a.core_current) / a.core_current
+if current_step == 0:
+    raise SimulationError("trimmed code and its neighbour draw the same core current")
+print(f"regime_ratio = {amplitude_step / current_step:.3f}")
+
+
+# ---- confirmation at the corner's own supply and temperature
+confirm = {}
+for offset in VCNT1_OFFSETS:
+    vcnt1 = corner.vdd - offset
+    confirm[offset] = vco_deck.transient(folder, f"confirm_{offset:.1f}", chosen, vcnt1, corner)
+    run = confirm[offset]
+    print(f"amp_vcnt1_m{offset * 10:02.0f}_v = {run.amplitude:.4f}")
+    print(f"freq_vcnt1_m{offset * 10:02.0f}_ghz = {run.frequency / 1e9:.5f}")
+    print(f"hd3_vcnt1_m{offset * 10:02.0f}_dbc = {run.hd3:.2f}")
+
+middle, low, high = confirm[1.0], confirm[1.7], confirm[0.3]
+print(f"amp_error_pct = {100 * abs(middle.amplitude - TARGET_AMPLITUDE) / TARGET_AMPLITUDE:.2f}")
+print(f"amp_spread_low_pct = {100 * (low.amplitude / middle.amplitude - 1):.2f}")
+print(f"amp_spread_high_pct = {100 * (high.amplitude / middle.amplitude - 1):.2f}")
+print(f"junction_margin_v = {corner.vdd - 1.7 - max(run.tank_high for run in confirm.values()):.4f}")
+print(f"hd3_dbc = {max(run.hd3 for run in confirm.values()):.2f}")
+print(f"f_low_ghz = {low.frequency / 1e9:.5f}")
+print(f"f_high_ghz = {high.frequency / 1e9:.5f}")
+centre = 0.5 * (low.frequency + high.frequency)
+print(f"tuning_pct = {100 * (high.frequency - low.frequency) / centre:.3f}")
+print(f"band_offset_mhz = {(centre - BAND_CENTRE) / 1e6:.2f}")
+
+
+# ---- Leeson estimate at each confirmation point
+# Steepest df/dVcnt1 stands for df/dVCM, since the junctions see Vcnt1 - VCM.
+sensitivity = max(abs(middle.frequency - low.frequency) / 0.7, abs(high.frequency - middle.frequency) / 0.7)
+worst = None
+for offset in VCNT1_OFFSETS:
+    run = confirm[offset]
+    tank, noise = vco_deck.open_loop(folder, f"noise_{offset:.1f}", chosen, run.vcnt1, corner)
+    # The density includes the tank's own 4kT/Rp, so F = 1 + Sn Rp / 4kT
+    # for the devices' share Sn is the whole density times Rp / 4kT.
+    kelvin = leeson.kelvin(corner.temp)
+    factor = noise.tank_density * tank.rp / (4 * leeson.BOLTZMANN * kelvin)
+    estimate = leeson.leeson(OFFSET_FREQUENCY, run.frequency, run.amplitude, tank.rp, tank.ql,
+                             factor, kelvin)
+    control = leeson.control_noise(OFFSET_FREQUENCY, sensitivity, noise.ct_density)
+    total = leeson.power_sum(estimate, control)
+    tag = f"m{offset * 10:02.0f}"
+    print(f"rp_{tag}_ohm = {tank.rp:.1f}")
+    print(f"ql_{tag} = {tank.ql:.2f}")
+    print(f"noise_factor_{tag} = {factor:.3f}")
+    print(f"pn_leeson_{tag}_dbc = {estimate:.2f}")
+    print(f"pn_vcnt2_{tag}_dbc = {control:.2f}")
+    print(f"pn_sum_{tag}_dbc = {total:.2f}")
+    if worst is None or estimate > worst[0]:
+        worst = (estimate, control, total)
+print(f"ct_noise_nv = {noise.ct_density * 1e9:.3f}")
+print(f"kvcm_mhz_per_v = {sensitivity / 1e6:.1f}")
+print(f"pn_dbc = {worst[0]:.2f}")
+print(f"pn_vcnt2_dbc = {worst[1]:.2f}")
+print(f"pn_total_dbc = {worst[2]:.2f}")

@@ -1,0 +1,233 @@
+# ------------------------------------------------------------------------------
+# vco_deck.py    whole-VCO transient decks for the command benches
+# ------------------------------------------------------------------------------
+import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from kustun import leeson, measure, spice, waveform
+from kustun.errors import SimulationError
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# ---- timing
+ENABLE = 1.05e-9
+STOP = 151e-9
+WINDOW = 121e-9
+READ_FROM = 141e-9
+
+# ngspice runs past this only when it has stalled
+TIME_LIMIT = 900
+
+
+@dataclass(frozen=True)
+class Condition:
+    vdd: float
+    vddd: float
+    temp: float
+
+
+@dataclass(frozen=True)
+class Run:
+    """Figures of one whole-VCO transient from enable."""
+
+    code: int
+    vcnt1: float
+    condition: Condition
+    frequency: float
+    amplitude: float
+    hd3: float
+    tank_high: float
+    current: float
+    reading: float
+    vcnt2: float
+    core_current: float
+
+
+def corner_condition():
+    return Condition(float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDD"]),
+                     float(os.environ["SIGNOFF_TEMP"]))
+
+
+def overrides(condition):
+    """Lines after the corner header that set the run's own supply and temperature."""
+    return (f".temp {condition.temp:g}\n"
+            f".param vdd = {condition.vdd:g}\n"
+            f".param vddd = {condition.vddd:g}\n")
+
+
+def stimulus(code, vcnt1):
+    """Supplies, pins and loads of the VCO, as in benches/function.sp."""
+    bits = [(code >> bit) & 1 for bit in range(4)]
+    trims = "\n".join(f"vtrim{bit}  t{bit}_src  0  {{vddd*{value}}}\n"
+                      f"rtrim{bit}  t{bit}_src  trim{bit}  1k" for bit, value in enumerate(bits))
+    return f"""
+.include '{ROOT}/spice/kustun_coil.sp'
+.include '{ROOT}/spice/kustun_vco.sp'
+.include '{ROOT}/benches/divider_load.sp'
+
+vsup    vdd_src    0      {{vdd}}
+rsup    vdd_src    vdd    0.2
+vsupd   vddd_src   0      {{vddd}}
+rsupd   vddd_src   vddd   1
+vvcnt1  vcnt1_src  0      {vcnt1:.4f}
+rvcnt1  vcnt1_src  vcnt1  1k
+{trims}
+ven     en_src     0      pwl(0 0 1n 0 1.1n {{vddd}})
+ren     en_src     en     1k
+
+xvco  vdd vddd 0 vcnt1 trim0 trim1 trim2 trim3 en outp outn det rep  kustun_vco
+xdiv  vdd 0 outp outn  divider_load
+cdet  det  0  2p
+rdet  det  0  1meg
+crep  rep  0  2p
+rrep  rep  0  1meg
+
+.ic v(xvco.tp)=0.0005 v(xvco.tn)=-0.0005
+"""
+
+
+CONTROL = f"""
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+save v(xvco.tp) v(xvco.tn) v(det) v(rep) v(xvco.vcnt2) v(xvco.xfollower.src) v(xvco.xfollower.mid) v(vdd_src) i(vsup)
+tran 2p {STOP * 1e9:g}n 0 2p
+let tank = v(xvco.tp) - v(xvco.tn)
+wrdata tank.txt tank
+meas tran tank_high max v(xvco.tp) from={WINDOW * 1e9:g}n to={STOP * 1e9:g}n
+meas tran current   avg i(vsup) from={WINDOW * 1e9:g}n to={STOP * 1e9:g}n
+meas tran det_read  avg v(det) from={READ_FROM * 1e9:g}n to={STOP * 1e9:g}n
+meas tran rep_read  avg v(rep) from={READ_FROM * 1e9:g}n to={STOP * 1e9:g}n
+meas tran vcnt2_end find v(xvco.vcnt2) at={STOP * 1e9:g}n
+let source_drop = v(xvco.xfollower.src) - v(xvco.xfollower.mid)
+meas tran core_drop avg source_drop from={WINDOW * 1e9:g}n to={STOP * 1e9:g}n
+let supply_vdd = v(vdd_src)
+meas tran run_vdd   find supply_vdd at=1n
+.endc
+"""
+
+TEMPERATURE_LINE = re.compile(r"Doing analysis at TEMP = ([-+\d.eE]+)")
+
+
+def check_condition(result, condition):
+    """The log must show the intended temperature and supply."""
+    temperatures = {float(value) for value in TEMPERATURE_LINE.findall(result.text)}
+    if temperatures != {condition.temp}:
+        raise SimulationError(f"{result.log}: ran at {sorted(temperatures)} C, not {condition.temp} C")
+    if abs(result["run_vdd"] - condition.vdd) > 1e-6:
+        raise SimulationError(f"{result.log}: ran at {result['run_vdd']} V, not {condition.vdd} V")
+
+
+def transient(folder, name, code, vcnt1, condition):
+    """Run the VCO from enable at one code and Vcnt1, and measure its last 30 ns."""
+    body = overrides(condition) + stimulus(code, vcnt1) + CONTROL
+    run_folder = Path(folder) / name
+    result = spice.simulate(run_folder, name, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                            body, TIME_LIMIT, outputs=("tank.txt",))
+    check_condition(result, condition)
+    record = waveform.read_wrdata(run_folder / "tank.txt")
+    cycles = measure.analyse_cycles(record.time, record["tank"], start=WINDOW)
+    levels = measure.harmonics(cycles, orders=(3,))
+    return Run(code, vcnt1, condition, cycles.frequency, cycles.amplitude, levels[3],
+               result["tank_high"], -result["current"], result["rep_read"] - result["det_read"],
+               result["vcnt2_end"], result["core_drop"])
+
+
+# ---- open-loop tank at the switching bias
+# The pair's gates are moved from the opposite tank node to CT, which holds
+# them at the balanced DC point and opens the loop for differential signals.
+# kustun_vco is given TP, TN and CT as extra ports for the AC current drive.
+
+@dataclass(frozen=True)
+class Noise:
+    """Differential noise current on the tank (A2/Hz, tank loss included) and noise at CT (V/rtHz)."""
+
+    tank_density: float
+    ct_density: float
+
+
+PAIR_HEAD = re.compile(r"(?im)^(\.subckt\s+kustun_pair\s+TP\s+TN\s+VSS)\s*$")
+VCO_HEAD = re.compile(r"(?im)^(\.subckt\s+kustun_vco\b[^\n]*?)\s*$")
+VCO_PAIR = re.compile(r"(?im)^(xpair\s+TP\s+TN\s+VSS)(\s+kustun_pair)\s*$")
+
+
+def open_pair(netlist):
+    """The cells' netlist with the pair's gates on a fourth port, GATE."""
+    head = PAIR_HEAD.search(netlist)
+    if not head:
+        raise SimulationError("no kustun_pair subcircuit with ports TP TN VSS in the netlist")
+    end = netlist.lower().index(".ends", head.end())
+    lines = []
+    for line in netlist[head.end():end].splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith("x") and len(words) >= 5 and words[2].upper() in ("TP", "TN"):
+            words[2] = "GATE"
+            line = "  ".join(words)
+        lines.append(line)
+    body = "\n".join(lines)
+    if body.count("GATE") < 2:
+        raise SimulationError("could not find the pair's two gates")
+    return netlist[:head.start()] + head.group(1) + " GATE" + body + netlist[end:]
+
+
+def open_vco():
+    text = (ROOT / "spice" / "kustun_vco.sp").read_text()
+    text, heads = VCO_HEAD.subn(lambda match: match.group(1) + " TP TN CT", text, count=1)
+    text, pairs = VCO_PAIR.subn(lambda match: match.group(1) + " CT" + match.group(2), text, count=1)
+    if heads != 1 or pairs != 1:
+        raise SimulationError("kustun_vco has no xpair TP TN VSS kustun_pair instance to open")
+    return text
+
+
+NOISE_POINTS = 301
+
+
+def open_loop(folder, name, code, vcnt1, condition):
+    """Rp and QL from the open-loop impedance, and the noise densities at the tank and at CT."""
+    run_folder = Path(folder) / name
+    run_folder.mkdir(parents=True, exist_ok=True)
+    netlist = run_folder / "cells_open.spice"
+    netlist.write_text(open_pair(Path(os.environ["SIGNOFF_NETLIST"]).read_text()))
+    (run_folder / "kustun_vco_open.sp").write_text(open_vco())
+
+    body = overrides(condition) + stimulus(code, vcnt1)
+    body = body.replace(f"'{ROOT}/spice/kustun_vco.sp'", f"'{run_folder / 'kustun_vco_open.sp'}'")
+    body = body.replace("en outp outn det rep  kustun_vco", "en outp outn det rep  tp tn ct  kustun_vco")
+    body = body.replace("pwl(0 0 1n 0 1.1n {vddd})", "{vddd}")
+    body = re.sub(r"(?m)^\.ic .*$", "", body)
+    body += f"""
+iac  tn  tp  dc 0  ac 1
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+op
+let run_vdd = v(vdd_src)
+print run_vdd
+ac lin {NOISE_POINTS} 1.9g 2.9g
+let zdiff = v(tp) - v(tn)
+wrdata impedance.txt zdiff
+noise v(tp, tn) iac lin {NOISE_POINTS} 1.9g 2.9g
+setplot noise1
+wrdata tank_noise.txt onoise_spectrum
+noise v(ct) iac lin 1 1meg 1meg
+setplot noise3
+let ct_noise = onoise_spectrum[0]
+print ct_noise
+.endc
+"""
+    result = spice.simulate(run_folder, name, os.environ["SIGNOFF_HEADER"], netlist, body, TIME_LIMIT,
+                            outputs=("impedance.txt", "tank_noise.txt"))
+    check_condition(result, condition)
+
+    impedance = waveform.read_wrdata(run_folder / "impedance.txt")
+    tank = leeson.tank_from_impedance(impedance.scale.real, impedance["zdiff"])
+    spectrum = waveform.read_wrdata(run_folder / "tank_noise.txt")
+    frequency = spectrum.scale.real
+    density = np.interp(tank.f0, frequency, np.abs(spectrum["onoise_spectrum"]))
+    return tank, Noise(float(density) ** 2 / tank.rp ** 2, result["ct_noise"])

@@ -1,0 +1,9 @@
+# ----------------------------------------------------------------------------
+# __init__.py
+# Kustun VCO measurement package
+# ----------------------------------------------------------------------------
+"""Figures of the Kustun VCO from ngspice records, and its trim procedure."""
+
+from .errors import KustunError, MeasurementError, SimulationError, TrimError
+
+__all__ = ["KustunError", "MeasurementError", "SimulationError", "TrimError"]
