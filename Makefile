@@ -7,7 +7,7 @@ export PATH     := $(CURDIR)/build/venv/bin:$(PATH)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build typical test signoff check pending clean
+.PHONY: all build typical test signoff check pending clean sweep-vcnt2
 
 # ---- default: the whole VCO at typical
 all: typical
@@ -39,3 +39,9 @@ check: test signoff pending
 
 clean:
 	rm -rf build
+
+# ---- longer sweeps, outside CI
+sweep-vcnt2: build
+	python benches/sweeps/vcnt2_sweep.py --corner tt
+	python benches/sweeps/vcnt2_sweep.py --corner ss_cold --start 2.1 --stop 2.8 --step 0.05
+	python benches/sweeps/vcnt2_sweep.py --corner ff_hot --start 1.9 --stop 2.6 --step 0.05

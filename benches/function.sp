@@ -43,7 +43,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(xvco.tp) v(xvco.tn) v(outp) v(outn) v(vdd_src) v(vddd_src) i(vsup) i(vsupd)
-tran 2p 151n 0 2p
+tran 4p 151n 0 4p
 let tank = v(xvco.tp) - v(xvco.tn)
 let out  = v(outp) - v(outn)
 wrdata function.txt tank out

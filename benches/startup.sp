@@ -49,7 +49,7 @@ save v(xvco.tp) v(xvco.tn) v(xvco.vcnt2)
 * lowest code
 alterparam code = 0
 reset
-tran 2p 201n 0 2p
+tran 4p 201n 0 4p
 let tank = v(xvco.tp) - v(xvco.tn)
 wrdata startup_low.txt tank
 meas tran vcnt2_low_start find v(xvco.vcnt2) at=0.9n
@@ -60,7 +60,7 @@ print vcnt2_kick_low_mv
 * highest code
 alterparam code = 1
 reset
-tran 2p 201n 0 2p
+tran 4p 201n 0 4p
 let tank = v(xvco.tp) - v(xvco.tn)
 wrdata startup_high.txt tank
 meas tran vcnt2_high_start find v(xvco.vcnt2) at=0.9n

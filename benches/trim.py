@@ -18,7 +18,7 @@ from kustun.errors import SimulationError  # noqa: E402
 # coil half (1.53 ohm at about 4.5 mA), which the replica on CT sees and the
 # tank followers do not.
 TARGET_AMPLITUDE = 1.0
-ETA_NOMINAL = 0.90
+ETA_NOMINAL = 0.678
 COIL_DROP = 0.0069
 TARGET_READING = ETA_NOMINAL * TARGET_AMPLITUDE / 2 + COIL_DROP
 TESTER = vco_deck.Condition(3.3, 1.2, 27.0)
@@ -38,7 +38,8 @@ reads = {}
 
 
 def read(code):
-    run = vco_deck.transient(folder, f"read{len(reads)}_code{code:02d}", code, TESTER.vdd - 1.0, TESTER)
+    run = vco_deck.transient(folder, f"read{len(reads)}_code{code:02d}", code, TESTER.vdd - 1.0, TESTER,
+                             stop=vco_deck.READ_STOP)
     reads[code] = run
     return run.reading
 

@@ -14,10 +14,14 @@ from kustun.errors import SimulationError
 ROOT = Path(__file__).resolve().parent.parent
 
 # ---- timing
+# A read runs 150 ns after EN, as on the tester. A run that only measures
+# the tank stops at 110 ns, which the start-up rows show is settled.
 ENABLE = 1.05e-9
-STOP = 151e-9
-WINDOW = 121e-9
-READ_FROM = 141e-9
+READ_STOP = 151e-9
+TANK_STOP = 111e-9
+WINDOW = 30e-9
+READ_WINDOW = 10e-9
+STEP = 4e-12
 
 # ngspice runs past this only when it has stalled
 TIME_LIMIT = 900
@@ -90,22 +94,24 @@ rrep  rep  0  1meg
 """
 
 
-CONTROL = f"""
+def control(stop):
+    start, read_from = stop - WINDOW, stop - READ_WINDOW
+    return f"""
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(xvco.tp) v(xvco.tn) v(det) v(rep) v(xvco.vcnt2) v(xvco.xfollower.src) v(xvco.xfollower.mid) v(vdd_src) i(vsup)
-tran 2p {STOP * 1e9:g}n 0 2p
+tran {STEP * 1e12:g}p {stop * 1e9:g}n 0 {STEP * 1e12:g}p
 let tank = v(xvco.tp) - v(xvco.tn)
 wrdata tank.txt tank
-meas tran tank_high max v(xvco.tp) from={WINDOW * 1e9:g}n to={STOP * 1e9:g}n
-meas tran current   avg i(vsup) from={WINDOW * 1e9:g}n to={STOP * 1e9:g}n
-meas tran det_read  avg v(det) from={READ_FROM * 1e9:g}n to={STOP * 1e9:g}n
-meas tran rep_read  avg v(rep) from={READ_FROM * 1e9:g}n to={STOP * 1e9:g}n
-meas tran vcnt2_end find v(xvco.vcnt2) at={STOP * 1e9:g}n
+meas tran tank_high max v(xvco.tp) from={start * 1e9:g}n to={stop * 1e9:g}n
+meas tran current   avg i(vsup) from={start * 1e9:g}n to={stop * 1e9:g}n
+meas tran det_read  avg v(det) from={read_from * 1e9:g}n to={stop * 1e9:g}n
+meas tran rep_read  avg v(rep) from={read_from * 1e9:g}n to={stop * 1e9:g}n
+meas tran vcnt2_end find v(xvco.vcnt2) at={stop * 1e9:g}n
 let source_drop = v(xvco.xfollower.src) - v(xvco.xfollower.mid)
-meas tran core_drop avg source_drop from={WINDOW * 1e9:g}n to={STOP * 1e9:g}n
+meas tran core_drop avg source_drop from={start * 1e9:g}n to={stop * 1e9:g}n
 let supply_vdd = v(vdd_src)
 meas tran run_vdd   find supply_vdd at=1n
 .endc
@@ -123,15 +129,15 @@ def check_condition(result, condition):
         raise SimulationError(f"{result.log}: ran at {result['run_vdd']} V, not {condition.vdd} V")
 
 
-def transient(folder, name, code, vcnt1, condition):
+def transient(folder, name, code, vcnt1, condition, stop=TANK_STOP):
     """Run the VCO from enable at one code and Vcnt1, and measure its last 30 ns."""
-    body = overrides(condition) + stimulus(code, vcnt1) + CONTROL
+    body = overrides(condition) + stimulus(code, vcnt1) + control(stop)
     run_folder = Path(folder) / name
     result = spice.simulate(run_folder, name, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                             body, TIME_LIMIT, outputs=("tank.txt",))
     check_condition(result, condition)
     record = waveform.read_wrdata(run_folder / "tank.txt")
-    cycles = measure.analyse_cycles(record.time, record["tank"], start=WINDOW)
+    cycles = measure.analyse_cycles(record.time, record["tank"], start=stop - WINDOW)
     levels = measure.harmonics(cycles, orders=(3,))
     return Run(code, vcnt1, condition, cycles.frequency, cycles.amplitude, levels[3],
                result["tank_high"], -result["current"], result["rep_read"] - result["det_read"],
@@ -139,8 +145,11 @@ def transient(folder, name, code, vcnt1, condition):
 
 
 # ---- open-loop tank at the switching bias
-# The pair's gates are moved from the opposite tank node to CT, which holds
-# them at the balanced DC point and opens the loop for differential signals.
+# Each pair device is split in two copies at the balanced DC point. One keeps
+# its drain on the tank with its gate on CT, the other keeps its gate on the
+# tank with its drain on CT. The tank then sees both sides' capacitance and
+# the output conductance, while no gm is fed back, and CT is a differential
+# ground that holds the copies at VCM.
 # kustun_vco is given TP, TN and CT as extra ports for the AC current drive.
 
 @dataclass(frozen=True)
@@ -166,11 +175,12 @@ def open_pair(netlist):
     for line in netlist[head.end():end].splitlines():
         words = line.split()
         if words and words[0].lower().startswith("x") and len(words) >= 5 and words[2].upper() in ("TP", "TN"):
-            words[2] = "GATE"
-            line = "  ".join(words)
+            drain_side = [words[0], words[1], "GATE"] + words[3:]
+            gate_side = [words[0] + "_gate", "GATE", words[2]] + words[3:]
+            line = "  ".join(drain_side) + "\n" + "  ".join(gate_side)
         lines.append(line)
-    body = "\n".join(lines)
-    if body.count("GATE") < 2:
+    body = "\n".join(lines) + "\n"
+    if body.count("GATE") < 4:
         raise SimulationError("could not find the pair's two gates")
     return netlist[:head.start()] + head.group(1) + " GATE" + body + netlist[end:]
 
@@ -217,7 +227,7 @@ setplot noise1
 wrdata tank_noise.txt onoise_spectrum
 noise v(ct) iac lin 1 1meg 1meg
 setplot noise3
-let ct_noise = onoise_spectrum[0]
+let ct_noise = onoise_spectrum
 print ct_noise
 .endc
 """

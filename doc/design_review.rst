@@ -1,0 +1,168 @@
+=====================
+Kustun design review
+=====================
+
+1 Method
+========
+
+The plan was reviewed before any circuit was designed, by reading it against the specification and the
+locked limits and working concrete cases by hand with the PDK's figures. A second reading of the plan added
+two cases. Every change to the architecture after the first circuit goes through the same review, and its
+findings are added here. Each finding below gives its failing case, its severity, the fix (or the reason
+for none) and the bench or run that covers it. No limit was eased.
+
+2 Findings on the plan
+======================
+
+The findings on the plan are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 26 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Band over supply. The trimmed VCM follows the pair's threshold and not VDD, so at tt, 3.0 V and
+       Vcnt1 = 2.7 V the junctions see only 1.9 V of reverse bias. With 1.06 pF of fixed capacitance per
+       side the plan's tank reached 2.465 to 2.476 GHz against 2.4835 GHz.
+     - fails band_high
+     - Fixed capacitance held near 0.8 pF per side and the varactor's fixed part small, tank centred on the
+       Vcnt1 window shared by both supplies (1.9 to 2.7 V).
+     - trim bench, band_low and band_high at tt over 3.0/3.6 V and -40/85 C
+   * - R2
+     - Tuning at ff_hot. A 15% fixed part in the varactor tunes only 5.7 to 5.8% with the ff junctions.
+     - fails tuning
+     - As R1.
+     - trim bench, tuning at every corner
+   * - R3
+     - Amplitude across Vcnt1. The coil's series resistance makes Rp grow as f squared, so a fixed code
+       moves about -8% and +6% across the Vcnt1 span, and a code 4% low reads 11% low at the lowest Vcnt1.
+     - fails amp_trim if judged over the span
+     - The amplitude error is taken at Vcnt1 = VDD - 1.0 V, where the tester trims, and the spread across
+       Vcnt1 is printed beside it.
+     - trim bench (amp_spread_low_pct, amp_spread_high_pct)
+   * - R4
+     - Supply-dependent DAC. A string from VDD to the foot makes the step follow VDD, so a part trimmed at
+       3.3 V loses 18 to 33% of its amplitude at 3.0 V, and re-reading at each corner hides it.
+     - fails amp_trim
+     - String fed from a self-biased threshold-referenced current with a start-up path. The tester reads at
+       3.3 V and 27 C on the corner's process, and the code is confirmed at the corner's supply and
+       temperature.
+     - trim bench at ss_cold and ff_hot, reference bench
+   * - R5
+     - Hard start. A pair of 270 um or more driven from a stiff CT jumps from 0.39 V to 1.2 V between
+       adjacent codes at ss_cold, with both states stable, so no code lands near 1.0 V.
+     - fails amp_trim
+     - Pair of 160 um, and a 20 ohm rppd between the follower's source and CT, copied in the DAC foot.
+     - codes bench (largest_step_pct), Vcnt2 sweep note
+   * - R6
+     - Junction forward bias at ss_cold. VCM near 1.0 V plus A/2 puts the tank peak near 1.5 V against the
+       lowest Vcnt1 of 1.3 V. A VCM of 0.78 V would need a pair three times wider, which R1 and R5 rule
+       out.
+     - fails junction
+     - None in the circuit. The pair is sized for the band, and the miss is recorded with its attempts.
+     - trim bench, junction at every corner
+   * - R7
+     - Enable kicks Vcnt2. An enable switch in the follower's drain gives up about 1.5 pC at enable,
+       50 mV on a 30 pF filter.
+     - margin risk on startup, every_code and reads
+     - Enable switch moved between the follower's source resistor and CT, filter of 50 pF or more, each read
+       starts from the settled DC point of its code.
+     - startup bench (vcnt2_kick_low_mv, vcnt2_kick_high_mv)
+   * - R8
+     - Ratings at 3.6 V. Level shifters and a PMOS enable switch driven from VSS to VDD see 3.6 V at ff_hot,
+       above the 3.3 V VGS maximum.
+     - breaks a rating
+     - NMOS enable switch, analog devices within 3.3 V, and level-shifter devices at the rating's lengths,
+       stated as an exception in the datasheet.
+     - function bench at ff_hot
+   * - R9
+     - CI time. About 220 whole-VCO transients at an unmeasured 60 s each exceed 30 minutes on 8 cores.
+     - margin risk
+     - Reads and codes run 150 ns after EN, and one whole-VCO transient is timed.
+     - CI run time in the README
+   * - R10
+     - Coil drop in the detector reading. Each coil half drops a few mV at DC, which the CT replica sees
+       and the tank followers do not, so REP - DET is offset by about 1% of the target.
+     - margin risk
+     - The drop is part of the tester's target reading.
+     - trim bench
+   * - R11
+     - Vcnt2 noise through the junction bias. At the lowest Vcnt1, df/dVCM reaches about 250 MHz/V, so
+       9 nV/rtHz at CT gives about -118 dBc/Hz at 1 MHz on its own.
+     - margin risk
+     - Noise at CT held to 4 nV/rtHz at 1 MHz, and its phase-noise term is printed beside the Leeson
+       estimate with their sum.
+     - trim bench (pn_vcnt2_dbc, pn_total_dbc)
+   * - S1
+     - Typical parts at 3.0 V forward-bias the junctions too. Trimmed to 1.0 V at 3.0 V and 27 C, the lowest
+       Vcnt1 is 1.3 V while the tank peaks near VCM + 0.5 V = 1.38 V. The junction row is judged at tt only
+       at 3.3 V, so the low-supply miss would not be seen.
+     - fails junction at low supply
+     - The trim bench prints junction_margin_v at every supply and temperature of the band rows, and the
+       project's configuration holds a junction row at typical over those conditions.
+     - trim bench, junction_supply row
+   * - S2
+     - A fast supply ramp can start the self-biased reference through its own capacitance, so a start-up
+       path that is miswired or weak passes the 1 us ramp and the part stays off on a slow board supply.
+     - fails function on the board
+     - The reference bench also starts a copy from the forced zero-current state with VDD already constant.
+     - reference bench (zero_start_us), reference_zero_start row
+
+3 Findings on the first circuit's tank
+======================================
+
+Sizing the first circuit showed that the PDK's hv PMOS card places a junction-side well resistance of
+5000 l/w ohm, multiplied by the finger count, in series with every source and drain junction. A 100/0.45 um
+device with 1200 um2 of junction has a series resistance of 20.6 ohm and a Q of 4.5 at 2.44 GHz. The plan had
+assumed that the model has no well resistance. The varactor unit became one 200/0.4 um finger (Q near 13,
+0.38 pF of fixed overlap per side), the loaded tank Rp fell to about 175 ohm, and the core needs about 9 mA
+for 1.0 V with VCM near 0.94 V. This change was reviewed in the same way as the plan, with hand arithmetic
+and single-device runs. The findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 26 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Band at 3.0 V and 85 C. VCM rises with temperature at fixed current (0.914 V at -40 C, 0.980 V at
+       85 C) and the unit's capacitance rises 2.3% from -40 to 85 C. With the varactor centred for 2.442 GHz
+       at Vcnt1 = 2.3 V, tt, 3.0 V, 85 C and Vcnt1 = 2.7 V reach 2.4755 GHz, 8 MHz short of 2.4835 GHz. The
+       window needs f_high(3.0 V, 85 C) / f_low(3.6 V, -40 C) of 1.0348 and the tank gives about 1.036.
+     - fails band_high
+     - The varactor area is set from the four band crossings, which puts the typical centre near
+       2.4445 GHz and leaves a few MHz at each edge. The 400 um unit is rejected because its window ratio
+       is smaller.
+     - trim bench, band_low and band_high at tt over 3.0/3.6 V and -40/85 C
+   * - T2
+     - Trimmed amplitude against supply. The amplitude is judged at Vcnt1 = VDD - 1.0 V while VCM does not
+       follow VDD, so the junction bias at the judging point moves 0.3 V with the supply. With the low-Q
+       units the amplitude at a fixed code falls about 6.8% at 3.0 V and rises 5.2% at 3.6 V. At ss_cold
+       the stack (3.5% rounding, 5.3% supply and temperature, 1.5% eta, 1% offset) reaches 11.3%.
+     - fails amp_trim at ss_cold in the worst case
+     - Open. A wider unit lowers the slope but closes the band window of T1. The trim bench prints the
+       error at every corner, and the attempts are recorded if the row is missed.
+     - trim bench, amp_trim at ss_cold and ff_hot
+   * - T3
+     - Start-up at the lowest code. The plan's 10 mS of pair gm at the lowest code came from Rp of 250 ohm.
+       With Rp of 175 ohm (157 ohm at the lowest Vcnt1) oscillation needs more than 12.7 mS, so a code 0
+       built to the old budget does not start.
+     - fails every_code and startup_low
+     - Code 0 is set from gm/2 of at least 1.25/Rp at the lowest Vcnt1 and every corner (about 16 mS,
+       7 mA DC at tt), and the DAC range is laid upward from there.
+     - codes bench at every corner, startup bench
+   * - T4
+     - Junction forward bias at ss_cold grows. At about 8.5 mA, VCM is near 1.02 V and the tank peaks near
+       1.42 V against the lowest Vcnt1 of 1.3 V, a margin of -0.12 V.
+     - fails junction
+     - None in the circuit beyond raising Rp. The miss is recorded with its attempts.
+     - trim bench, junction at ss_cold
