@@ -55,7 +55,9 @@ for code, run in sorted(reads.items()):
     print(f"read_code{code:02d}_v = {run.reading:.5f}")
 
 # ---- untrimmed spread and regime, from the tester's reads
-untrimmed = reads[MID_CODE] if MID_CODE in reads else read(MID_CODE) and reads[MID_CODE]
+if MID_CODE not in reads:
+    read(MID_CODE)
+untrimmed = reads[MID_CODE]
 print(f"untrimmed_amp_v = {untrimmed.amplitude:.4f}")
 a, b = reads[chosen], reads[neighbour]
 amplitude_step = (b.amplitude - a.amplitude) / a.amplitude
@@ -72,6 +74,11 @@ for offset in VCNT1_OFFSETS:
     confirm[offset] = vco_deck.transient(folder, f"confirm_{offset:.1f}", chosen, vcnt1, corner)
     run = confirm[offset]
     print(f"amp_vcnt1_m{offset * 10:02.0f}_v = {run.amplitude:.4f}")
+    if run.frequency is None:
+        # A dead confirmation point has no frequency or harmonics: the
+        # figures that need it are left out, so their rows fail as missing.
+        print(f"confirm_{offset:.1f}: no oscillation at Vcnt1 = {vcnt1:.2f} V", file=sys.stderr)
+        continue
     print(f"freq_vcnt1_m{offset * 10:02.0f}_ghz = {run.frequency / 1e9:.5f}")
     print(f"hd3_vcnt1_m{offset * 10:02.0f}_dbc = {run.hd3:.2f}")
 
@@ -80,9 +87,15 @@ print(f"amp_error_pct = {100 * abs(middle.amplitude - TARGET_AMPLITUDE) / TARGET
 print(f"amp_spread_low_pct = {100 * (low.amplitude / middle.amplitude - 1):.2f}")
 print(f"amp_spread_high_pct = {100 * (high.amplitude / middle.amplitude - 1):.2f}")
 print(f"junction_margin_v = {corner.vdd - 1.7 - max(run.tank_high for run in confirm.values()):.4f}")
-print(f"hd3_dbc = {max(run.hd3 for run in confirm.values()):.2f}")
-print(f"f_low_ghz = {low.frequency / 1e9:.5f}")
-print(f"f_high_ghz = {high.frequency / 1e9:.5f}")
+alive = [run for run in confirm.values() if run.frequency is not None]
+if len(alive) == len(confirm):
+    print(f"hd3_dbc = {max(run.hd3 for run in confirm.values()):.2f}")
+if low.frequency is not None:
+    print(f"f_low_ghz = {low.frequency / 1e9:.5f}")
+if high.frequency is not None:
+    print(f"f_high_ghz = {high.frequency / 1e9:.5f}")
+if low.frequency is None or high.frequency is None or middle.frequency is None:
+    sys.exit(0)
 centre = 0.5 * (low.frequency + high.frequency)
 print(f"tuning_pct = {100 * (high.frequency - low.frequency) / centre:.3f}")
 print(f"band_offset_mhz = {(centre - BAND_CENTRE) / 1e6:.2f}")

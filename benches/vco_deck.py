@@ -3,13 +3,14 @@
 # ------------------------------------------------------------------------------
 import os
 import re
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from kustun import leeson, measure, spice, waveform
-from kustun.errors import SimulationError
+from kustun.errors import NoOscillation, SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -41,9 +42,9 @@ class Run:
     code: int
     vcnt1: float
     condition: Condition
-    frequency: float
-    amplitude: float
-    hd3: float
+    frequency: float  # None when the tank does not oscillate
+    amplitude: float  # half the peak-to-peak swing when it does not
+    hd3: float  # None when the tank does not oscillate
     tank_high: float
     current: float
     reading: float
@@ -137,9 +138,18 @@ def transient(folder, name, code, vcnt1, condition, stop=TANK_STOP):
                             body, TIME_LIMIT, outputs=("tank.txt",))
     check_condition(result, condition)
     record = waveform.read_wrdata(run_folder / "tank.txt")
-    cycles = measure.analyse_cycles(record.time, record["tank"], start=stop - WINDOW)
-    levels = measure.harmonics(cycles, orders=(3,))
-    return Run(code, vcnt1, condition, cycles.frequency, cycles.amplitude, levels[3],
+    try:
+        cycles = measure.analyse_cycles(record.time, record["tank"], start=stop - WINDOW)
+    except NoOscillation as error:
+        # A dead tank is a result, not a crash: its amplitude is what is
+        # left in the window, and it has no frequency or harmonics.
+        window = record["tank"][record.time >= stop - WINDOW]
+        print(f"{name}: {error}", file=sys.stderr)
+        frequency, amplitude, hd3 = None, 0.5 * float(np.ptp(window)), None
+    else:
+        frequency, amplitude = cycles.frequency, cycles.amplitude
+        hd3 = measure.harmonics(cycles, orders=(3,))[3]
+    return Run(code, vcnt1, condition, frequency, amplitude, hd3,
                result["tank_high"], -result["current"], result["rep_read"] - result["det_read"],
                result["vcnt2_end"], result["core_drop"])
 

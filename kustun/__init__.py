@@ -4,6 +4,6 @@
 # ----------------------------------------------------------------------------
 """Figures of the Kustun VCO from ngspice records, and its trim procedure."""
 
-from .errors import KustunError, MeasurementError, SimulationError, TrimError
+from .errors import KustunError, MeasurementError, NoOscillation, SimulationError, TrimError
 
-__all__ = ["KustunError", "MeasurementError", "SimulationError", "TrimError"]
+__all__ = ["KustunError", "MeasurementError", "NoOscillation", "SimulationError", "TrimError"]

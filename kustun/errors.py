@@ -12,6 +12,10 @@ class MeasurementError(KustunError):
     """A record is missing, garbled or cannot give the asked figure."""
 
 
+class NoOscillation(MeasurementError):
+    """A record holds no oscillation: too small a swing or too few crossings."""
+
+
 class TrimError(KustunError):
     """A tester read is invalid or the readings contradict the search."""
 

@@ -21,7 +21,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .errors import MeasurementError
+from .errors import MeasurementError, NoOscillation
 
 # ---- Limits -----------------------------------------------------------------
 
@@ -192,7 +192,7 @@ def _select(crossings, cycles):
 def _find_cycles(grid, samples, cycles, min_amplitude):
     half_swing = 0.5 * np.ptp(samples)
     if half_swing < min_amplitude:
-        raise MeasurementError(
+        raise NoOscillation(
             f"no oscillation: half peak-to-peak {half_swing:.3g} below {min_amplitude:.3g}"
         )
     hysteresis = HYSTERESIS * half_swing
@@ -202,12 +202,12 @@ def _find_cycles(grid, samples, cycles, min_amplitude):
     offset = float(np.mean(samples))
     crossings = _select(rising_crossings(grid, samples - offset, hysteresis), cycles)
     if crossings.size < 2:
-        raise MeasurementError("no oscillation: fewer than two rising crossings")
+        raise NoOscillation("no oscillation: fewer than two rising crossings")
     inside = (grid >= crossings[0]) & (grid < crossings[-1])
     offset = float(np.mean(samples[inside]))
     crossings = _select(rising_crossings(grid, samples - offset, hysteresis), cycles)
     if crossings.size < 2:
-        raise MeasurementError("no oscillation: fewer than two rising crossings")
+        raise NoOscillation("no oscillation: fewer than two rising crossings")
     return offset, crossings
 
 
@@ -221,8 +221,9 @@ def analyse_cycles(time, value, *, cycles=None, start=None, stop=None, step=None
     window.  The frequency is the number of kept cycles over the time from
     the first to the last kept crossing.
 
-    Raises MeasurementError on a garbled record, a record with no
-    oscillation (half peak-to-peak below min_amplitude), fewer than
+    Raises NoOscillation, a MeasurementError, on a record with no
+    oscillation (half peak-to-peak below min_amplitude or fewer than two
+    rising crossings), and MeasurementError on a garbled record, fewer than
     min_cycles whole cycles, or fewer than MIN_POINTS_PER_CYCLE source
     samples a cycle.
     """
@@ -249,7 +250,7 @@ def analyse_cycles(time, value, *, cycles=None, start=None, stop=None, step=None
     cycle_amplitudes = 0.5 * (highs - lows)
     amplitude = float(np.mean(cycle_amplitudes))
     if amplitude < min_amplitude:
-        raise MeasurementError(f"no oscillation: amplitude {amplitude:.3g} below {min_amplitude:.3g}")
+        raise NoOscillation(f"no oscillation: amplitude {amplitude:.3g} below {min_amplitude:.3g}")
 
     frequency = count / float(crossings[-1] - crossings[0])
     return CycleAnalysis(frequency, amplitude, offset, crossings, cycle_amplitudes, time, value)

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from conftest import uneven_time
-from kustun import MeasurementError
+from kustun import MeasurementError, NoOscillation
 from kustun.measure import analyse_cycles, harmonics, rising_crossings, startup_time
 
 FREQUENCY = 2.4412e9
@@ -98,7 +98,7 @@ def test_more_cycles_asked_than_held_fails():
 ])
 def test_no_oscillation_fails(value):
     time = uneven_time(50 * PERIOD, PERIOD / 50)
-    with pytest.raises(MeasurementError, match="no oscillation"):
+    with pytest.raises(NoOscillation, match="no oscillation"):
         analyse_cycles(time, value(time))
 
 
