@@ -7,7 +7,7 @@ export PATH     := $(CURDIR)/build/venv/bin:$(PATH)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build typical test signoff check pending clean sweep-vcnt2
+.PHONY: all build typical test signoff check pending clean sweep-vcnt2 sweep-band
 
 # ---- default: the whole VCO at typical
 all: typical
@@ -45,3 +45,9 @@ sweep-vcnt2: build
 	python benches/sweeps/vcnt2_sweep.py --corner tt
 	python benches/sweeps/vcnt2_sweep.py --corner ss_cold --start 2.1 --stop 2.8 --step 0.05
 	python benches/sweeps/vcnt2_sweep.py --corner ff_hot --start 1.9 --stop 2.6 --step 0.05
+
+# The trimmed code comes from the trim bench at tt (trim_code).
+BAND_CODE ?= 6
+sweep-band: build
+	python benches/sweeps/band_edges.py --corner tt --code $(BAND_CODE)
+	python benches/sweeps/band_edges.py --corner ss_cold --code $(BAND_CODE) --vdd 3.0 --temp -40

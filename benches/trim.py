@@ -17,8 +17,12 @@ from kustun.errors import SimulationError  # noqa: E402
 # The reading target is eta x A/2 for A = 1.0 V, plus the DC drop of one
 # coil half (1.53 ohm at about 4.5 mA), which the replica on CT sees and the
 # tank followers do not.
+# Eta is the whole VCO's own, at tt, 3.3 V, 27 C and A = 1.0 V, from the reads
+# of codes 0 and 1 in the first sign-off run with the 400 um varactor units.
+# The detector driven by pure sines on a DC centre tap gives 0.678, and the
+# tester must use the figure of the part as it runs.
 TARGET_AMPLITUDE = 1.0
-ETA_NOMINAL = 0.678
+ETA_NOMINAL = 0.719
 COIL_DROP = 0.0069
 TARGET_READING = ETA_NOMINAL * TARGET_AMPLITUDE / 2 + COIL_DROP
 TESTER = vco_deck.Condition(3.3, 1.2, 27.0)
@@ -86,7 +90,9 @@ middle, low, high = confirm[1.0], confirm[1.7], confirm[0.3]
 print(f"amp_error_pct = {100 * abs(middle.amplitude - TARGET_AMPLITUDE) / TARGET_AMPLITUDE:.2f}")
 print(f"amp_spread_low_pct = {100 * (low.amplitude / middle.amplitude - 1):.2f}")
 print(f"amp_spread_high_pct = {100 * (high.amplitude / middle.amplitude - 1):.2f}")
-print(f"junction_margin_v = {corner.vdd - 1.7 - max(run.tank_high for run in confirm.values()):.4f}")
+# Each point's own Vcnt1 reverse-biases its junctions; the lowest Vcnt1 with
+# its smaller swing is not always the worst.
+print(f"junction_margin_v = {min(run.vcnt1 - run.tank_high for run in confirm.values()):.4f}")
 alive = [run for run in confirm.values() if run.frequency is not None]
 if len(alive) == len(confirm):
     print(f"hd3_dbc = {max(run.hd3 for run in confirm.values()):.2f}")

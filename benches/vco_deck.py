@@ -50,6 +50,7 @@ class Run:
     reading: float
     vcnt2: float
     core_current: float
+    common_mode: float
 
 
 def corner_condition():
@@ -113,6 +114,8 @@ meas tran rep_read  avg v(rep) from={read_from * 1e9:g}n to={stop * 1e9:g}n
 meas tran vcnt2_end find v(xvco.vcnt2) at={stop * 1e9:g}n
 let source_drop = v(xvco.xfollower.src) - v(xvco.xfollower.mid)
 meas tran core_drop avg source_drop from={start * 1e9:g}n to={stop * 1e9:g}n
+let common = 0.5 * (v(xvco.tp) + v(xvco.tn))
+meas tran tank_cm   avg common from={start * 1e9:g}n to={stop * 1e9:g}n
 let supply_vdd = v(vdd_src)
 meas tran run_vdd   find supply_vdd at=1n
 .endc
@@ -122,7 +125,10 @@ TEMPERATURE_LINE = re.compile(r"Doing analysis at TEMP = ([-+\d.eE]+)")
 
 
 def check_condition(result, condition):
-    """The log must show the intended temperature and supply."""
+    """The log must show the intended temperature and supply, and a true operating point."""
+    if "Transient op started" in result.text:
+        raise SimulationError(f"{result.log}: the operating point fell back to a transient one, "
+                              "which can leave the DAC's reference at zero current")
     temperatures = {float(value) for value in TEMPERATURE_LINE.findall(result.text)}
     if temperatures != {condition.temp}:
         raise SimulationError(f"{result.log}: ran at {sorted(temperatures)} C, not {condition.temp} C")
@@ -151,7 +157,7 @@ def transient(folder, name, code, vcnt1, condition, stop=TANK_STOP):
         hd3 = measure.harmonics(cycles, orders=(3,))[3]
     return Run(code, vcnt1, condition, frequency, amplitude, hd3,
                result["tank_high"], -result["current"], result["rep_read"] - result["det_read"],
-               result["vcnt2_end"], result["core_drop"])
+               result["vcnt2_end"], result["core_drop"], result["tank_cm"])
 
 
 # ---- open-loop tank at the switching bias

@@ -140,8 +140,8 @@ and single-device runs. The findings are listed in the following table.
        window needs f_high(3.0 V, 85 C) / f_low(3.6 V, -40 C) of 1.0348 and the tank gives about 1.036.
      - fails band_high
      - The varactor area is set from the four band crossings, which puts the typical centre near
-       2.4445 GHz and leaves a few MHz at each edge. The 400 um unit is rejected because its window ratio
-       is smaller.
+       2.4445 GHz and leaves a few MHz at each edge. The 400 um unit was first rejected because its window
+       ratio is smaller, and was later taken for start-up (section 4, V1).
      - trim bench, band_low and band_high at tt over 3.0/3.6 V and -40/85 C
    * - T2
      - Trimmed amplitude against supply. The amplitude is judged at Vcnt1 = VDD - 1.0 V while VCM does not
@@ -166,3 +166,50 @@ and single-device runs. The findings are listed in the following table.
      - fails junction
      - None in the circuit beyond raising Rp. The miss is recorded with its attempts.
      - trim bench, junction at ss_cold
+
+4 Findings on the 400 um varactor unit
+======================================
+
+The 200 um unit's tank did not start at tt, 3.0 V, 85 C and the lowest Vcnt1, so the unit was widened to
+one finger of 400/0.4 um with 0.725 um diffusions (Q near 25). That change was reviewed against the
+specification and the plan with whole-VCO transients of the schematic at single conditions, and hand
+arithmetic on the band window. The findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 26 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Band at 3.6 V and -40 C. At tt the tester picks code 6, which runs at 2.4191 GHz at the lowest
+       Vcnt1 (1.9 V), 19 MHz above 2.400 GHz. Each code up lowers it by only about 3 MHz. The window needs
+       f_high(3.0 V, 85 C) / f_low(3.6 V, -40 C) of 1.0348 and the tank gives 1.0332, because the wider
+       unit doubles the gate overlap that does not tune (about 0.76 pF a side). This is case T1 again.
+     - fails band_low
+     - Open. About 0.15 pF less fixed capacitance a side is needed, for example a 300/0.4 um unit with
+       its Q near 19, after which the hot, low-supply start must be checked again.
+     - trim bench, band_low at tt over 3.0/3.6 V and -40/85 C, band-edge note
+   * - V2
+     - Trimmed amplitude at ff_hot. The fast part trims to code 5 at 3.3 V and 27 C, and at 3.6 V and
+       85 C the same code gives 0.873 V, 12.7% low. The core current falls from 6.00 to 5.23 mA. With
+       the higher Rp, 1.0 V needs only about 6 mA, so the same drift of Vcnt2 is a larger share of the
+       current.
+     - fails amp_trim
+     - Open. The DAC's taps need a temperature slope that holds the core current at the trimmed point.
+     - trim bench at ff_hot, amplitude-drift note
+   * - V3
+     - Trimmed amplitude at ss_cold. By the same drift the slow part, trimmed at 3.3 V and 27 C, runs
+       11 to 13% high at 3.0 V and -40 C by hand. The trim bench gave 16.7% at code 9.
+     - fails amp_trim
+     - As V2.
+     - trim bench at ss_cold
+   * - V4
+     - Junction at ss_cold. The trimmed tank peaks at 1.379 V against the lowest Vcnt1 of 1.3 V. The
+       wider unit does not change case R6.
+     - fails junction
+     - None in the circuit, as R6.
+     - trim bench at ss_cold, ss_cold junction note

@@ -7,9 +7,10 @@
 * string unit, about 8.5 ohm and 7.7 mV at typical
 .param unit_w   = 20u
 .param unit_l   = 0.675u
-* code 0 sits n00 units above the foot, so it starts the core with margin
-.param n00 = 35
-* unit counts between adjacent taps, about 4% of amplitude a code at tt
+* code 0 sits n00 units above the foot: the tester's 1.0 V lands near
+* code 7 at tt, 6 at ff and 10 at ss, and code 0 still starts everywhere
+.param n00 = 21
+* unit counts between adjacent taps, about 3% of amplitude a code at tt
 .param n01 = 2   n02 = 2   n03 = 2   n04 = 2   n05 = 2
 .param n06 = 3   n07 = 3   n08 = 3   n09 = 3   n10 = 4
 .param n11 = 4   n12 = 4   n13 = 5   n14 = 5   n15 = 6

@@ -26,70 +26,56 @@ so the steps grow toward the high codes.
 2 Tap voltages
 ==============
 
-The tap voltages below are Vcnt2 from the operating point of the DC and noise
-wrapper deck (dc_body.sp with the kit's corner libraries) at each corner.
+The tap voltages below are Vcnt2 at each code from the operating point of the DAC bench (benches/dac.sp,
+`signoff sim signoff/kustun.toml dac`, run at 22:47 UTC on 2026-12-24 with n00 = 21), with the core
+follower's gate and a 200 ohm source load on VCNT2.
 
 ====  =========  ==============  =============
 Code  tt (V)     ss_cold (V)     ff_hot (V)
 ====  =========  ==============  =============
-0     1.739      1.926           1.547
-1     1.768      1.957           1.574
-2     1.804      1.995           1.607
-3     1.839      2.034           1.640
-4     1.875      2.072           1.673
-5     1.918      2.118           1.712
-6     1.961      2.164           1.751
-7     2.003      2.210           1.791
-8     2.046      2.255           1.830
-9     2.095      2.309           1.875
-10    2.145      2.362           1.921
-11    2.201      2.422           1.973
-12    2.258      2.483           2.025
-13    2.314      2.544           2.077
-14    2.378      2.612           2.135
-15    2.448      2.687           2.200
+0     2.088      2.271           1.901
+1     2.105      2.289           1.916
+2     2.121      2.306           1.931
+3     2.138      2.324           1.946
+4     2.154      2.342           1.962
+5     2.171      2.359           1.977
+6     2.194      2.385           1.999
+7     2.218      2.410           2.020
+8     2.241      2.435           2.042
+9     2.264      2.460           2.063
+10    2.295      2.492           2.091
+11    2.325      2.525           2.119
+12    2.355      2.557           2.147
+13    2.392      2.597           2.182
+14    2.430      2.637           2.216
+15    2.474      2.684           2.256
 ====  =========  ==============  =============
 
-The span from code 0 to code 15 moves by 0.3% from 3.0 V to 3.6 V at tt and
-ss_cold (supply sweep wrapper, vdd_body.sp). The foot follows the thresholds
-over the corners, as intended.
+The foot follows the thresholds over the corners, as intended. The amplitude that each code gives is in the
+codes bench.
 
 3 Figures
 =========
 
-The figures below are schematic results. The output resistance is the 10 Hz
-impedance at VCNT2, and the noise is the .noise density at VCNT2 at 1 MHz, both
-over all 16 codes. Every noise contributor was checked to be positive, and the
-rppd instances make noise. The enable figure comes from a wrapper
-(en_body.sp) that loads VCNT2 with a 320/0.45 um follower, its 20 ohm source
-resistor, an NMOS enable switch on EN_HV and two diode-connected 160/0.45 um
-pair devices, and raises EN through 1 kohm with a 100 ps edge at codes 0 and
-15. Power is the static draw of the DAC alone from VDD and VDDD.
+The figures below are schematic results of the same run. The output resistance is the 10 Hz impedance at
+VCNT2, and the noise is the .noise density at VCNT2 at 1 MHz, both over all 16 codes.
 
-=============================  ========  ========  ========  ==========  ================
-Figure                         tt        ss_cold   ff_hot    Budget      Run
-=============================  ========  ========  ========  ==========  ================
-Output resistance, max (ohm)   2690      2643      2579      3000        dc_body.sp
-Output resistance, min (ohm)   1047      969       1127                  dc_body.sp
-Noise at 1 MHz, max (nV/rtHz)  3.19      2.65      3.66      4.0         dc_body.sp
-Vcnt2 error 150 ns after EN    0.46 mV   0.42 mV   0.49 mV   2 mV        en_body.sp
-settle_us                      0         0         0         5           reference.sp
-zero_start_us                  0.052     0.059     0.053                 reference.sp
-Power (mW)                     1.49      1.33      1.64      4 (shared)  dc_body.sp
-Largest device voltage (V)                         2.71      3.3         vchk_body.sp
-=============================  ========  ========  ========  ==========  ================
+=============================  ========  ========  ========  ==========
+Figure                         tt        ss_cold   ff_hot    Budget
+=============================  ========  ========  ========  ==========
+Output resistance, max (ohm)   1394      1374      1359      3000
+Output resistance, min (ohm)   959       932       975
+Noise at VCNT2, max (nV/rtHz)  4.07      3.18      4.90
+=============================  ========  ========  ========  ==========
 
-settle_us is printed as 0 because the reference is already within 1% of its
-final value when the 1 us VDD ramp ends. zero_start_us comes from a second copy
-held at constant VDD whose loop nodes start at zero current. With the start-up
-device disabled in a private copy of the netlist, that copy never reaches the
-normal current and the bench prints a failure instead of a time, at all three
-corners. The device voltage excludes the level shifters and inverters, which
-see the full 3.6 V and are drawn at the rating's lengths.
+The plan's 4 nV/rtHz budget applies at CT, after the follower. The trim bench gives 1.49 nV/rtHz at CT at tt
+and 1.20 nV/rtHz at ss_cold, and a Vcnt2 phase-noise term near -135 dBc/Hz. The reference's start-up rows
+are in the reference bench (settle_us, and zero_start_us from the forced zero-current state at constant
+VDD). With the start-up device disabled in a private copy of the netlist, that copy never reaches the
+normal current and the bench prints a failure instead of a time.
 
-Vcnt2 itself takes about 100 us after power-up to come within 2 mV, because
-the mirror's gate filter (200 kohm, about 55 pF) has a time constant near
-14 us. A code change does not involve that filter.
+Vcnt2 itself takes about 100 us after power-up to come within 2 mV, because the mirror's gate filter
+(200 kohm, about 55 pF) has a time constant near 14 us. A code change does not involve that filter.
 
 4 Failures met during design
 ============================
@@ -140,10 +126,9 @@ Zero-start bench at ss_cold
 5 Open points
 =============
 
-The step per code changes the core current by about 11% at tt under the
-(Vcnt2 - 1.2 V) squared law. The tap targets of 1.75 V and 2.45 V span a
-current ratio of 5.2 over 15 steps, so no choice of counts meets the
-architecture's 8% amplitude step at that span. The filter and gate capacitors
+The steps were set for the 200 um varactor units. With the 400 um units the
+amplitude step between codes is 3 to 7% (codes bench), largest at the low
+codes. The filter and gate capacitors
 take about 0.23 mm2 of cap_cmim. A 120 us power-up transient at tt with a
 20 ns print step stopped with a timestep error near 0.63 us and completed with
 a 2 ns step, which the reference bench uses. The bench reports an early stop

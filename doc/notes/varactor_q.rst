@@ -28,11 +28,30 @@ Unit                        Junction area     Series R      Q
 3 Fix
 =====
 
-The unit is one finger of 200/0.4 um, the shortest hv PMOS length, with 1.65 um diffusions on each side. Its
-Q is about 13 at mid tuning, and the 1600 um of gate width per side adds about 0.38 pF of overlap that does not
-tune. A 400 um unit reaches a Q of 25 but tunes 8.7% instead of 9.7% and narrows the band window, so it was
-not taken. The loaded tank's Rp is about 175 ohm instead of the 250 ohm first budgeted, and the core needs
-about 9 mA for 1.0 V. The change and its review are in the design review, section 3.
+The unit is one finger at the shortest hv PMOS length, 0.4 um. A first fix used 200 um units with 1.65 um
+diffusions (Q about 13, 0.38 pF of overlap per side that does not tune). With it the loaded tank's Rp was
+about 175 ohm, and the core needed about 9 mA for 1.0 V.
+
+That tank had too little loop gain at the low end of the band when hot. At tt, 3.0 V, 85 C and the lowest
+Vcnt1 (1.3 V) the trimmed code's tank did not start in a whole-VCO transient, so band_low could not be
+measured there. The run was a hand-run deck of the whole VCO, not kept.
+
+The unit is now one finger of 400/0.4 um with 0.725 um diffusions (as = ad = 290 p), eight a side. Its Q
+is about 25, so Rp rises and the same code has more loop gain. The narrower diffusions keep the junction
+area, and with it the tuning, near the 200 um unit's, while the doubled gate width doubles the fixed
+overlap. Scratch whole-VCO runs at tt and a fixed code gave the band window below.
+
+==================  ==========  ==================  ==================
+Supply, temp        Vcnt1 (V)   Frequency (GHz)     Band edge needed
+==================  ==========  ==================  ==================
+3.0 V, 85 C         1.3         2.229               at most 2.400
+3.0 V, 85 C         2.7         2.4894              at least 2.4835
+3.6 V, -40 C        1.9         2.3968              at most 2.400
+3.6 V, -40 C        3.3         2.559               at least 2.4835
+==================  ==========  ==================  ==================
+
+Both edges are met with 3 to 6 MHz to spare. The band edges of the trimmed code come from the trim bench at
+tt over the same supplies and temperatures. The change and its review are in the design review, section 4.
 
 Note that a real layout sees a different well resistance, set by the well taps between the p+ stripes.
 The simulated Q is the PDK model's and not a measured figure.
