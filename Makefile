@@ -42,7 +42,7 @@ clean:
 
 # ---- longer sweeps, outside CI
 sweep-vcnt2: build
-	python benches/sweeps/vcnt2_sweep.py --corner tt
+	python benches/sweeps/vcnt2_sweep.py --corner tt --start 1.95 --stop 2.45
 	python benches/sweeps/vcnt2_sweep.py --corner ss_cold --start 2.1 --stop 2.8 --step 0.05
 	python benches/sweeps/vcnt2_sweep.py --corner ff_hot --start 1.9 --stop 2.6 --step 0.05
 

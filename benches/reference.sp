@@ -60,7 +60,9 @@ set num_threads=1
 * operating point fails at -40 C without a shunt on every node.
 option method=gear reltol=1e-4 rshunt=1e12
 save v(xdac1.x) v(xdac2.x)
-tran 2n 12u 0 5n
+* With a 5 ns step limit the run stops with 'timestep too small' at tt,
+* 0.63 us into the ramp, at the trim inputs. A 2 ns limit runs through.
+tran 2n 12u 0 2n
 
 * The reference current is read as the VGS across the reference rppd (node X).
 * A stuck loop leaves X far below any VGS, so a final value under 0.4 V is

@@ -210,7 +210,7 @@ def open_vco():
     return text
 
 
-NOISE_POINTS = 301
+NOISE_POINTS = 401
 
 
 def open_loop(folder, name, code, vcnt1, condition):
@@ -235,10 +235,10 @@ set wr_singlescale
 op
 let run_vdd = v(vdd_src)
 print run_vdd
-ac lin {NOISE_POINTS} 1.9g 2.9g
+ac lin {NOISE_POINTS} 1.5g 3.5g
 let zdiff = v(tp) - v(tn)
 wrdata impedance.txt zdiff
-noise v(tp, tn) iac lin {NOISE_POINTS} 1.9g 2.9g
+noise v(tp, tn) iac lin {NOISE_POINTS} 1.5g 3.5g
 setplot noise1
 wrdata tank_noise.txt onoise_spectrum
 noise v(ct) iac lin 1 1meg 1meg

@@ -213,3 +213,81 @@ arithmetic on the band window. The findings are listed in the following table.
      - fails junction
      - None in the circuit, as R6.
      - trim bench at ss_cold, ss_cold junction note
+
+5 Status of the findings
+========================
+
+The status of each finding after the sign-off run started at 23:17 UTC on 2026-12-24 (schematic, with
+estimated wire loads) is given in the following table. Where a figure differs by corner, the worst is
+given with its corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 14 50 28
+
+   * - Id
+     - Status
+     - Figure
+     - Source
+   * - R1, T1, V1
+     - open
+     - band_high holds (2.4993 GHz at tt, 3.0 V, 85 C). band_low misses by 19 MHz (2.4191 GHz at tt, 3.6 V,
+       -40 C).
+     - trim bench, band-edge note
+   * - R2
+     - met
+     - Tuning 6.75% at ff_hot, 8.22% at tt, 10.2% at ss_cold.
+     - trim bench
+   * - R3
+     - printed
+     - At tt the trimmed amplitude is 14.3% lower at the lowest Vcnt1 and 8.5% higher at the highest.
+     - trim bench
+   * - R4, T2, V2, V3
+     - open
+     - Trimmed error 0.95% at tt, 16.7% at ss_cold (code 9), 12.7% at ff_hot (code 5). The supply part of
+       R4 is fixed, the temperature drift of V2 and V3 is not.
+     - trim bench, amplitude-drift note
+   * - R5
+     - met
+     - Largest step between codes 6.9% (ss_cold). The Vcnt2 sweep at tt grows smoothly from 1.950 to
+       2.450 V.
+     - codes bench, Vcnt2 sweep note
+   * - R6, T4, V4
+     - open
+     - Junction margin -0.079 V at ss_cold.
+     - trim bench, ss_cold junction note
+   * - R7
+     - met
+     - Vcnt2 moves at most 0.57 mV 150 ns after EN.
+     - startup bench
+   * - R8
+     - open
+     - 3.30 V at tt and 3.60 V at ff_hot on the detector's replica current source with EN low, against the
+       3.3 V rating.
+     - function bench
+   * - R9
+     - met
+     - One whole-VCO transient of 151 ns takes 120 s on one core at tt. The CI time is in the README.
+     - function bench, CI
+   * - R10
+     - met
+     - The tester's target includes the coil drop, and the trimmed error at tt is 0.95%.
+     - trim bench
+   * - R11
+     - met
+     - CT noise 1.49 nV/rtHz at 1 MHz at tt. Vcnt2 term -135.0 dBc/Hz, Leeson -124.0 dBc/Hz, sum
+       -123.7 dBc/Hz at tt.
+     - trim bench
+   * - S1
+     - open
+     - Junction margin -0.006 V at tt, 3.0 V, -40 C. The low-supply miss also holds at ss_cold.
+     - junction_supply row, band-edge note
+   * - S2
+     - met
+     - From zero current at constant VDD the reference reaches its current in 0.05 to 0.06 us at every
+       corner.
+     - reference_zero_start row
+   * - T3
+     - met
+     - Weakest code 0.713 V (code 0, ss_cold). Start-up 26.9 ns at the lowest code.
+     - codes and startup benches

@@ -5,9 +5,11 @@ Trimmed amplitude against supply and temperature
 1 Failure
 =========
 
-In the sign-off run started at 22:22 UTC on 2026-12-24, the tester chose at 3.3 V and 27 C the code whose
+In the sign-off run started at 23:17 UTC on 2026-12-24, the tester chose at 3.3 V and 27 C the code whose
 reading was nearest the 0.3664 V target, but the trim bench's confirmation at the corner's own supply and
-temperature missed the 10% limit at both outer corners. The results are given in the following table.
+temperature missed the 10% limit at both outer corners. At ff_hot that run's trim bench printed the
+confirmation figures and then stopped in the tank-Q measurement, whose sweep was too narrow for the fast
+tank (since widened to 1.5 to 3.5 GHz). The results are given in the following table.
 
 =========  ====  ======================  ======================  =========
 Corner     Code  Reading at 3.3 V, 27 C  A at corner, VDD - 1 V  Error

@@ -6,7 +6,7 @@ Junction margin at ss_cold
 =====
 
 The figures come from the trim bench at ss_cold (3.0 V, -40 C, slow MOS, worst-case passives) in the
-sign-off run started at 22:22 UTC on 2026-12-24, at the code the tester chose on the slow process at
+sign-off run started at 23:17 UTC on 2026-12-24, at the code the tester chose on the slow process at
 3.3 V and 27 C (code 9). They are the confirmation transients at the lowest and the middle Vcnt1, on the
 schematic.
 

@@ -67,3 +67,4 @@ Longer runs outside CI are make targets: `make sweep-vcnt2` (amplitude against V
 
 - doc/design_review.rst: faults found in the plan and in later changes, with their fixes and the runs that cover them.
 - doc/notes/: one note for each design failure met, with its cause and fix, and the recorded sweeps.
+- doc/attempts/: the attempts on each specification row that is not met yet, with the run and figure of each.
