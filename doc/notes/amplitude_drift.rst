@@ -19,6 +19,20 @@ ss_cold    9     0.3751 V                1.167 V                 16.7%
 ff_hot     5     0.3712 V                0.873 V                 12.7%
 =========  ====  ======================  ======================  =========
 
+The trim bench also confirms the tt code (6) at typical process over the band rows' supplies and
+temperatures. Those runs are not judged by the amp_trim row, whose corners are tt, ss_cold and ff_hot,
+but they show the same drift at typical process. The CI run on a clean clone started at 00:27 UTC on
+2026-12-25 gave the following amplitudes at Vcnt1 = VDD - 1.0 V.
+
+=============  ==========  =========
+VDD, temp      A (V)       Error
+=============  ==========  =========
+3.0 V, -40 C   1.143       +14.3%
+3.0 V, 85 C    0.656       -34.4%
+3.6 V, -40 C   1.257       +25.7%
+3.6 V, 85 C    0.822       -17.8%
+=============  ==========  =========
+
 2 Cause
 =======
 

@@ -39,7 +39,53 @@ The blocks are listed in the following table. Each is one hand-written SPICE sub
 
 ## 2 Results
 
-RESULTS
+The figures below come from the CI run on a clean clone started at 00:27 UTC on 2026-12-25 (`.ci/run`,
+which ran `signoff run signoff/kustun.toml`). Every figure is from the schematic with estimated wire loads.
+None comes from an extracted layout or from the model, which are not built yet. The run ended
+`SIGNOFF OPEN`, so every row that failed stands in signoff/pending. The specification's rows are given in
+the following table, at mid Vcnt1 (VDD - 1.0 V) unless stated.
+
+| Row | Limit | tt (3.3 V, 27 C) | ss_cold (3.0 V, -40 C) | ff_hot (3.6 V, 85 C) | Status |
+|---|---|---|---|---|---|
+| Frequency, mid code | 2.318 to 2.562 GHz at tt, 2.196 to 2.684 GHz | 2.4598 GHz | 2.3710 GHz | 2.5458 GHz | met |
+| Swing at the divider input, mid code | at least 0.3 V | 0.826 V | 0.828 V | 0.768 V | met |
+| Power at 3.3 V, mid code | at most 65 mW | 39.2 mW | | | met |
+| Start-up to 90%, lowest code | at most 200 ns | 24.5 ns | 26.5 ns | 26.9 ns | met |
+| Start-up to 90%, highest code | at most 200 ns | 10.7 ns | 11.7 ns | 11.5 ns | met |
+| Weakest code's amplitude | at least 0.2 V | 0.758 V | 0.713 V | 0.724 V | met |
+| Reference after a 1 us VDD ramp | at most 5 us | 0 us | 0 us | 0 us | met |
+| Reference from zero current (own row) | at most 5 us | 0.052 us | 0.060 us | 0.053 us | met |
+| Trimmed code | | 6 | 9 | 5 | |
+| Amplitude error after trim | at most 10% | 0.95% | 16.73% | 12.71% | missed, pending |
+| Amplitude error after trim, 10 mismatch samples | at most 10% | 0.05 to 2.29% | | | met |
+| Amplitude at mid code before trim | reported | 1.075 V | 0.959 V | 1.128 V | 1.021 to 1.106 V over 10 samples at tt |
+| Current-limited regime | at least 0.5 | 0.939 | 1.012 | 0.883 | met |
+| Junction margin, trimmed | at least 0 V | 0.333 V | -0.079 V | 0.724 V | missed, pending |
+| HD3, trimmed, worst over Vcnt1 | at most -30 dBc | -45.1 dBc | -43.5 dBc | -46.0 dBc | met |
+| Tuning range from Vcnt1 | at least 6% | 8.22% | 10.22% | 6.75% | met |
+| f at VDD - 1.7 V / VDD - 0.3 V | | 2.3450 / 2.5462 GHz | 2.2229 / 2.4622 GHz | 2.4528 / 2.6241 GHz | |
+| Band offset | reported | 3.8 MHz | -99.2 MHz | 96.7 MHz | |
+| Phase noise at 1 MHz, Leeson estimate, worst over Vcnt1 | at most -115 dBc/Hz | -124.0 dBc/Hz | -126.3 dBc/Hz | -122.2 dBc/Hz | met |
+| Phase noise at typical (stretch) | at most -120 dBc/Hz | -124.0 dBc/Hz | | | met |
+| Model agreement | at most 1% | | | | not built, pending |
+| Extracted tank wiring (reported) | | | | | not built, pending |
+
+The phase-noise estimate takes its three inputs from the same run. At tt and the lowest Vcnt1 the
+amplitude is 0.849 V, the loaded tank has Rp = 207 ohm and QL = 6.77, and the device noise factor from
+.noise at the switching bias is 2.78. The Vcnt2 noise term adds -135.0 dBc/Hz, for a sum of -123.7 dBc/Hz.
+
+Band coverage is judged at typical process and the tester's code (6) over supply and temperature, as given
+in the following table.
+
+| VDD, temp | f at VDD - 1.7 V (at most 2.400 GHz) | f at VDD - 0.3 V (at least 2.4835 GHz) | Junction margin (own row, at least 0 V) |
+|---|---|---|---|
+| 3.0 V, -40 C | 2.3043 GHz | 2.5248 GHz | -0.006 V, missed |
+| 3.0 V, 85 C | 2.2393 GHz | 2.4993 GHz | 0.187 V |
+| 3.6 V, -40 C | 2.4191 GHz, missed | 2.5801 GHz | 0.499 V |
+| 3.6 V, 85 C | 2.3798 GHz | 2.5637 GHz | 0.682 V |
+
+One whole-VCO transient (151 ns, the function bench at tt) took 120 s on one core of an idle machine. The
+whole CI run took 2688 s on 8 cores.
 
 ## 3 Use
 
