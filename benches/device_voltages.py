@@ -29,7 +29,7 @@ TOP = {"VDD": "vdd", "VDDD": "vddd", "VSS": "0", "VCNT1": "vcnt1", "TRIM0": "tri
 
 
 def logical_lines(text):
-    """Lines with '+' continuations joined and comments dropped."""
+    """Lines with '+' continuations joined."""
     lines = []
     for line in text.splitlines():
         if line.startswith("+") and lines:

@@ -93,14 +93,14 @@ print(f"amp_spread_high_pct = {100 * (high.amplitude / middle.amplitude - 1):.2f
 # Each point's own Vcnt1 reverse-biases its junctions; the lowest Vcnt1 with
 # its smaller swing is not always the worst.
 print(f"junction_margin_v = {min(run.vcnt1 - run.tank_high for run in confirm.values()):.4f}")
-alive = [run for run in confirm.values() if run.frequency is not None]
-if len(alive) == len(confirm):
+dead = any(run.frequency is None for run in confirm.values())
+if not dead:
     print(f"hd3_dbc = {max(run.hd3 for run in confirm.values()):.2f}")
 if low.frequency is not None:
     print(f"f_low_ghz = {low.frequency / 1e9:.5f}")
 if high.frequency is not None:
     print(f"f_high_ghz = {high.frequency / 1e9:.5f}")
-if low.frequency is None or high.frequency is None or middle.frequency is None:
+if dead:
     sys.exit(0)
 centre = 0.5 * (low.frequency + high.frequency)
 print(f"tuning_pct = {100 * (high.frequency - low.frequency) / centre:.3f}")

@@ -211,6 +211,8 @@ def open_vco():
 
 
 NOISE_POINTS = 401
+NOISE_FROM = 1.5e9
+NOISE_TO = 3.5e9
 
 
 def open_loop(folder, name, code, vcnt1, condition):
@@ -235,10 +237,10 @@ set wr_singlescale
 op
 let run_vdd = v(vdd_src)
 print run_vdd
-ac lin {NOISE_POINTS} 1.5g 3.5g
+ac lin {NOISE_POINTS} {NOISE_FROM:g} {NOISE_TO:g}
 let zdiff = v(tp) - v(tn)
 wrdata impedance.txt zdiff
-noise v(tp, tn) iac lin {NOISE_POINTS} 1.5g 3.5g
+noise v(tp, tn) iac lin {NOISE_POINTS} {NOISE_FROM:g} {NOISE_TO:g}
 setplot noise1
 wrdata tank_noise.txt onoise_spectrum
 noise v(ct) iac lin 1 1meg 1meg
