@@ -7,7 +7,7 @@ export PATH     := $(CURDIR)/build/venv/bin:$(PATH)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build typical test signoff check pending clean sweep-vcnt2 sweep-band
+.PHONY: all build layout generated typical test signoff check pending clean sweep-vcnt2 sweep-band
 
 # ---- default: the whole VCO at typical
 all: typical
@@ -18,6 +18,20 @@ build/venv/bin/python:
 	python3 -m venv build/venv
 	build/venv/bin/python -m pip install --quiet --disable-pip-version-check numpy pytest
 
+# ---- drawn core, GDS into build/gds (never committed)
+DRAWN   := kustun_pair kustun_follower kustun_varactor
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -zz
+
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py $(wildcard spice/*.py)
+	@mkdir -p build/gds
+	$(KLAYOUT) -rd output=$@ -r $<
+
+# ---- generated includes, rebuilt for the sign-off's comparison
+generated:
+	python3 benches/device_voltages.py build/generated
+
 typical: build
 	signoff sim signoff/kustun.toml function --corner tt
 
@@ -25,7 +39,7 @@ typical: build
 test: build
 	python -m pytest -q tests
 
-signoff: build
+signoff: build layout generated
 	@set -e; for config in $(CONFIGS); do \
 	    echo "==== signoff run $$config"; \
 	    signoff run $$config; \

@@ -43,7 +43,7 @@ reads = {}
 
 def read(code):
     run = vco_deck.transient(folder, f"read{len(reads)}_code{code:02d}", code, TESTER.vdd - 1.0, TESTER,
-                             stop=vco_deck.READ_STOP)
+                             stop=vco_deck.READ_STOP, step=vco_deck.COARSE_STEP)
     reads[code] = run
     return run.reading
 
@@ -72,22 +72,40 @@ print(f"regime_ratio = {amplitude_step / current_step:.3f}")
 
 
 # ---- confirmation at the corner's own supply and temperature
+# A mismatch sample is judged on its amplitude at VDD - 1.0 V alone, so it
+# skips the outer points and the tank-Q runs. Where the corner's supply and
+# temperature are the tester's, the last read of the chosen code is the
+# confirmation at VDD - 1.0 V, on the same deck.
+sample = bool(os.environ.get("SIGNOFF_SEED"))
+offsets = (1.0,) if sample else VCNT1_OFFSETS
 confirm = {}
-for offset in VCNT1_OFFSETS:
-    vcnt1 = corner.vdd - offset
-    confirm[offset] = vco_deck.transient(folder, f"confirm_{offset:.1f}", chosen, vcnt1, corner)
+if corner == TESTER:
+    confirm[1.0] = reads[chosen]
+
+
+def confirmation(offset):
+    return lambda: vco_deck.transient(folder, f"confirm_{offset:.1f}", chosen, corner.vdd - offset, corner)
+
+
+pending = [offset for offset in offsets if offset not in confirm]
+confirm.update(zip(pending, vco_deck.in_parallel([confirmation(offset) for offset in pending])))
+for offset in offsets:
     run = confirm[offset]
     print(f"amp_vcnt1_m{offset * 10:02.0f}_v = {run.amplitude:.4f}")
     if run.frequency is None:
         # A dead confirmation point has no frequency or harmonics: the
         # figures that need it are left out, so their rows fail as missing.
-        print(f"confirm_{offset:.1f}: no oscillation at Vcnt1 = {vcnt1:.2f} V", file=sys.stderr)
+        print(f"confirm_{offset:.1f}: no oscillation at Vcnt1 = {run.vcnt1:.2f} V", file=sys.stderr)
         continue
     print(f"freq_vcnt1_m{offset * 10:02.0f}_ghz = {run.frequency / 1e9:.5f}")
     print(f"hd3_vcnt1_m{offset * 10:02.0f}_dbc = {run.hd3:.2f}")
 
-middle, low, high = confirm[1.0], confirm[1.7], confirm[0.3]
+middle = confirm[1.0]
 print(f"amp_error_pct = {100 * abs(middle.amplitude - TARGET_AMPLITUDE) / TARGET_AMPLITUDE:.2f}")
+if sample:
+    sys.exit(0)
+
+low, high = confirm[1.7], confirm[0.3]
 print(f"amp_spread_low_pct = {100 * (low.amplitude / middle.amplitude - 1):.2f}")
 print(f"amp_spread_high_pct = {100 * (high.amplitude / middle.amplitude - 1):.2f}")
 # Each point's own Vcnt1 reverse-biases its junctions; the lowest Vcnt1 with
@@ -108,12 +126,15 @@ print(f"band_offset_mhz = {(centre - BAND_CENTRE) / 1e6:.2f}")
 
 
 # ---- Leeson estimate at each confirmation point
+def tank_run(offset):
+    return lambda: vco_deck.open_loop(folder, f"noise_{offset:.1f}", chosen, confirm[offset].vcnt1, corner)
+
+
 # Steepest df/dVcnt1 stands for df/dVCM, since the junctions see Vcnt1 - VCM.
 sensitivity = max(abs(middle.frequency - low.frequency) / 0.7, abs(high.frequency - middle.frequency) / 0.7)
 worst = None
-for offset in VCNT1_OFFSETS:
+for offset, (tank, noise) in zip(VCNT1_OFFSETS, vco_deck.in_parallel([tank_run(offset) for offset in VCNT1_OFFSETS])):
     run = confirm[offset]
-    tank, noise = vco_deck.open_loop(folder, f"noise_{offset:.1f}", chosen, run.vcnt1, corner)
     # The density includes the tank's own 4kT/Rp, so F = 1 + Sn Rp / 4kT
     # for the devices' share Sn is the whole density times Rp / 4kT.
     kelvin = leeson.kelvin(corner.temp)

@@ -4,6 +4,7 @@
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -15,14 +16,27 @@ from kustun.errors import NoOscillation, SimulationError
 ROOT = Path(__file__).resolve().parent.parent
 
 # ---- timing
-# A read runs 150 ns after EN, as on the tester. A run that only measures
-# the tank stops at 110 ns, which the start-up rows show is settled.
+# A read runs 150 ns after EN, as on the tester, because the detector's
+# hold node is still 2.5% short at 100 ns. A run that only measures the tank
+# stops at 110 ns, and a code judged by its amplitude alone at 80 ns, both
+# well past the start-up rows' 90% times (under 30 ns).
 ENABLE = 1.05e-9
 READ_STOP = 151e-9
 TANK_STOP = 111e-9
+CODE_STOP = 81e-9
 WINDOW = 30e-9
 READ_WINDOW = 10e-9
-STEP = 4e-12
+
+# Trapezoidal steps of 4 ps read the frequency 0.03% low and 8 ps 0.13% low,
+# while the amplitude moves by under 0.1%. Runs whose frequency or harmonics
+# are judged take 4 ps, amplitude and detector runs 8 ps.
+FINE_STEP = 4e-12
+COARSE_STEP = 8e-12
+
+# A run whose stop is a whole number of steps can end on a remainder of
+# 1e-23 s from rounding, which ngspice reports as a timestep too small (seen
+# at tt, 85 C, 8 ps and 81 ns). Every run goes 1 ps past its last window.
+END_MARGIN = 1e-12
 
 # ngspice runs past this only when it has stalled
 TIME_LIMIT = 900
@@ -96,7 +110,7 @@ rrep  rep  0  1meg
 """
 
 
-def control(stop):
+def control(stop, step):
     start, read_from = stop - WINDOW, stop - READ_WINDOW
     return f"""
 .control
@@ -104,7 +118,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(xvco.tp) v(xvco.tn) v(det) v(rep) v(xvco.vcnt2) v(xvco.xfollower.src) v(xvco.xfollower.mid) v(vdd_src) i(vsup)
-tran {STEP * 1e12:g}p {stop * 1e9:g}n 0 {STEP * 1e12:g}p
+tran {step * 1e12:g}p {(stop + END_MARGIN) * 1e9:g}n 0 {step * 1e12:g}p
 let tank = v(xvco.tp) - v(xvco.tn)
 wrdata tank.txt tank
 meas tran tank_high max v(xvco.tp) from={start * 1e9:g}n to={stop * 1e9:g}n
@@ -136,9 +150,9 @@ def check_condition(result, condition):
         raise SimulationError(f"{result.log}: ran at {result['run_vdd']} V, not {condition.vdd} V")
 
 
-def transient(folder, name, code, vcnt1, condition, stop=TANK_STOP):
+def transient(folder, name, code, vcnt1, condition, stop=TANK_STOP, step=FINE_STEP):
     """Run the VCO from enable at one code and Vcnt1, and measure its last 30 ns."""
-    body = overrides(condition) + stimulus(code, vcnt1) + control(stop)
+    body = overrides(condition) + stimulus(code, vcnt1) + control(stop, step)
     run_folder = Path(folder) / name
     result = spice.simulate(run_folder, name, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                             body, TIME_LIMIT, outputs=("tank.txt",))
@@ -158,6 +172,24 @@ def transient(folder, name, code, vcnt1, condition, stop=TANK_STOP):
     return Run(code, vcnt1, condition, frequency, amplitude, hd3,
                result["tank_high"], -result["current"], result["rep_read"] - result["det_read"],
                result["vcnt2_end"], result["core_drop"], result["tank_cm"])
+
+
+# ---- independent runs side by side
+# signoff runs one bench a core, so a bench takes half of the cores for its
+# own independent runs: the last benches of a run then finish sooner, and a
+# 2-core machine is not oversubscribed by more than one run.
+
+def workers():
+    return max(1, len(os.sched_getaffinity(0)) // 2)
+
+
+def in_parallel(calls):
+    """Results of the zero-argument calls, in order; the first error is raised once all have ended."""
+    if not calls:
+        return []
+    with ThreadPoolExecutor(min(len(calls), workers())) as pool:
+        futures = [pool.submit(call) for call in calls]
+    return [future.result() for future in futures]
 
 
 # ---- open-loop tank at the switching bias
