@@ -7,7 +7,7 @@ export PATH     := $(CURDIR)/build/venv/bin:$(PATH)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build layout generated typical test signoff check pending clean sweep-vcnt2 sweep-band
+.PHONY: all build layout rules generated typical test signoff check pending clean sweep-vcnt2 sweep-band
 
 # ---- default: the whole VCO at typical
 all: typical
@@ -28,6 +28,11 @@ build/gds/%.gds: layout/%.py $(wildcard spice/*.py)
 	@mkdir -p build/gds
 	$(KLAYOUT) -rd output=$@ -r $<
 
+# ---- own measurement of two layout rules, beside the kit's deck
+rules: layout
+	$${PYTHON_EXE:-/opt/eda/bin/python3} layout/own_rules.py $(DRAWN:%=build/gds/%.gds)
+	$${PYTHON_EXE:-/opt/eda/bin/python3} layout/varactor_areas.py build/gds/kustun_varactor.gds
+
 # ---- generated includes, rebuilt for the sign-off's comparison
 generated:
 	python3 benches/device_voltages.py build/generated
@@ -39,17 +44,34 @@ typical: build
 test: build
 	python -m pytest -q tests
 
+# The block configurations are short, so they run beside the main one on a
+# core each; each prints its log once the main run has ended.
+BLOCKS := $(filter-out signoff/kustun.toml,$(CONFIGS))
+
 signoff: build layout generated
-	@set -e; for config in $(CONFIGS); do \
-	    echo "==== signoff run $$config"; \
-	    signoff run $$config; \
-	done
+	@mkdir -p build/logs; status=0; pids=""; \
+	for config in $(BLOCKS); do \
+	    name=$$(basename $$config .toml); \
+	    ( start=$$(date +%s); signoff run -j 1 $$config > build/logs/$$name.log 2>&1; code=$$?; \
+	      echo "wall time $$(( $$(date +%s) - start )) s" >> build/logs/$$name.log; exit $$code ) & \
+	    pids="$$pids $$!"; \
+	done; \
+	start=$$(date +%s); echo "==== signoff run signoff/kustun.toml"; \
+	signoff run signoff/kustun.toml || status=1; \
+	echo "wall time $$(( $$(date +%s) - start )) s"; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(BLOCKS); do \
+	    echo "==== signoff run -j 1 $$config"; cat build/logs/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 pending:
+	@echo "==== wall time of each bench run"
+	@python3 benches/wall_times.py build/signoff
 	@echo "==== signoff/pending (figures and parts not yet met)"
 	@cat signoff/pending
 
-check: test signoff pending
+check: test rules signoff pending
 
 clean:
 	rm -rf build

@@ -223,8 +223,15 @@ def open_pair(netlist):
     for line in netlist[head.end():end].splitlines():
         words = line.split()
         if words and words[0].lower().startswith("x") and len(words) >= 5 and words[2].upper() in ("TP", "TN"):
-            drain_side = [words[0], words[1], "GATE"] + words[3:]
-            gate_side = [words[0] + "_gate", "GATE", words[2]] + words[3:]
+            # An extracted finger may name its tank diffusion as the source,
+            # so the channel's VSS end is found by name.
+            drain, gate, source = words[1:4]
+            if drain.upper() == "VSS":
+                drain, source = source, drain
+            if source.upper() != "VSS" or drain.upper() not in ("TP", "TN"):
+                raise SimulationError(f"pair device {words[0]} is not between a tank node and VSS")
+            drain_side = [words[0], drain, "GATE", source] + words[4:]
+            gate_side = [words[0] + "_gate", "GATE", gate, source] + words[4:]
             line = "  ".join(drain_side) + "\n" + "  ".join(gate_side)
         lines.append(line)
     body = "\n".join(lines) + "\n"
