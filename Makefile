@@ -22,7 +22,9 @@ build/venv/bin/python:
 DRAWN   := kustun_pair kustun_follower kustun_varactor
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -zz
 
-layout: $(DRAWN:%=build/gds/%.gds)
+layout: $(DRAWN:%=build/gds/%.gds) build/gds/kustun_core.gds
+
+build/gds/kustun_core.gds: $(DRAWN:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.py $(wildcard spice/*.py)
 	@mkdir -p build/gds
