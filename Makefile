@@ -7,7 +7,7 @@ export PATH     := $(CURDIR)/build/venv/bin:$(PATH)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build layout rules generated typical test signoff check pending clean sweep-vcnt2 sweep-band
+.PHONY: all build layout rules generated typical test signoff check pending clean sweep-vcnt2 sweep-band sweep-drift
 
 # ---- default: the whole VCO at typical
 all: typical
@@ -89,3 +89,8 @@ BAND_CODE ?= 6
 sweep-band: build
 	python benches/sweeps/band_edges.py --corner tt --code $(BAND_CODE)
 	python benches/sweeps/band_edges.py --corner ss_cold --code $(BAND_CODE) --vdd 3.0 --temp -40
+
+# A fixed code's amplitude over supply and temperature at typical process.
+DRIFT_CODE ?= 8
+sweep-drift: build
+	python benches/sweeps/drift_sweep.py --code $(DRIFT_CODE)

@@ -13,8 +13,8 @@ vholdd   vddd2  0   {vddd}
 
 *---- pins, code 8 and EN asserted after the ramp
 vtrimlo  trimlo 0   0
-vtrimhi  trimhi 0   pulse(0 {vddd} 1.2u 100p 100p 20u 40u)
-ven      enable 0   pulse(0 {vddd} 1.5u 100p 100p 20u 40u)
+vtrimhi  trimhi 0   pwl(0 0 1.2u 0 1.2001u {vddd})
+ven      enable 0   pwl(0 0 1.5u 0 1.5001u {vddd})
 
 rt0a  trimlo  t0a  1k
 rt1a  trimlo  t1a  1k
@@ -51,44 +51,76 @@ xceb   enhvb  0                 cap_cmim      w=20u   l=20u
 xcbb   enbhvb 0                 cap_cmim      w=20u   l=20u
 
 *---- zero-current state of the held copy
+* both loops, and the mirrors that follow them, start from no current
 .ic v(xdac2.x)=0 v(xdac2.y)=0 v(xdac2.a)={vdd} v(xdac2.af)={vdd}
 +   v(xdac2.p1s)={vdd} v(xdac2.p2s)={vdd} v(xdac2.a2)={vdd} v(xdac2.p4s)={vdd}
++   v(xdac2.bn)=0 v(xdac2.bd)={vdd} v(xdac2.q1s)={vdd} v(xdac2.q2s)={vdd}
++   v(xdac2.a3)={vdd} v(xdac2.af3)={vdd} v(xdac2.p6s)={vdd}
 
 .control
 set num_threads=1
 * With no current the string and tree nodes float on leakage, and the
 * operating point fails at -40 C without a shunt on every node.
 option method=gear reltol=1e-4 rshunt=1e12
-save v(xdac1.x) v(xdac2.x)
+save v(xdac1.x) v(xdac2.x) v(xdac1.bn) v(xdac2.bn) v(vcnt2a)
 * With a 5 ns step limit the run stops with 'timestep too small' at tt,
 * 0.63 us into the ramp, at the trim inputs. A 2 ns limit runs through.
-tran 2n 12u 0 2n
+tran 2n 60u 0 2n
 
-* The reference current is read as the VGS across the reference rppd (node X).
-* A stuck loop leaves X far below any VGS, so a final value under 0.4 V is
-* reported as a failure and not as a time.
+* Each loop's current is read as a node voltage: the VGS across the
+* reference rppd (X) and the constant-gm diode (BN). BN sits near weak
+* inversion, where 1% of its current is about 0.5 mV, so its band is 0.5 mV.
+* A stuck loop leaves its node far below any VGS, so a final value under
+* 0.4 V is reported as a failure and not as a time.
 let tend = time[length(time)-1]
 let final = v(xdac1.x)[length(time)-1]
-if tend < 11.9u
+let finalgm = v(xdac1.bn)[length(time)-1]
+if tend < 59.9u
   echo "reference: transient stopped early at $&tend s"
 else
-if final < 0.4
-  echo "reference: loop did not start after the ramp, final X = $&final V"
+if final < 0.4 or finalgm < 0.4
+  echo "reference: a loop did not start after the ramp, final X = $&final V, BN = $&finalgm V"
 else
   let late = (abs(v(xdac1.x) - final) gt 0.01*final) * time
-  let settle_us = (vecmax(late) - 1u) / 1u
+  let settle_vgs_us = (vecmax(late) - 1u) / 1u
+  let lategm = (abs(v(xdac1.bn) - finalgm) gt 0.5m) * time
+  let settle_gm_us = (vecmax(lategm) - 1u) / 1u
+  let settle_us = settle_vgs_us
+  if settle_gm_us > settle_us
+    let settle_us = settle_gm_us
+  end
   if settle_us < 0
     let settle_us = 0
   end
+  echo "settle_vgs_us = $&settle_vgs_us"
+  echo "settle_gm_us = $&settle_gm_us"
   echo "settle_us = $&settle_us"
 
-* The held copy must reach the ramped copy's current, so a loop that stays
-* at zero never enters the band.
+* Vcnt2 counts from the end of the ramp, through the code write and EN, to
+* within 2 mV of its final value. The last 10 us must move less than 0.2 mV,
+* or the run is too short to call that value final.
+  let vfinal = v(vcnt2a)[length(time)-1]
+  meas tran vearly find v(vcnt2a) at=50u
+  if abs(vearly - vfinal) > 0.2m
+    echo "reference: Vcnt2 still moving at the end of the run, $&vearly V at 50 us, $&vfinal V at 60 us"
+  else
+    let latev = (abs(v(vcnt2a) - vfinal) gt 2m) * time
+    let vcnt2_settle_us = (vecmax(latev) - 1u) / 1u
+    echo "vcnt2_settle_us = $&vcnt2_settle_us"
+  end
+
+* The held copy must reach the ramped copy's current in both loops, so a
+* loop that stays at zero never enters the band.
   let startb = v(xdac2.x)[0]
+  let startgm = v(xdac2.bn)[0]
   let lateb = (abs(v(xdac2.x) - final) gt 0.01*final) * time
+  let lategmb = (abs(v(xdac2.bn) - finalgm) gt 0.5m) * time
   let lastb = vecmax(lateb)
-  if startb > 0.05
-    echo "reference: held copy did not start at zero current, X = $&startb V"
+  if vecmax(lategmb) > lastb
+    let lastb = vecmax(lategmb)
+  end
+  if startb > 0.05 or startgm > 0.05
+    echo "reference: held copy did not start at zero current, X = $&startb V, BN = $&startgm V"
   else
   if lastb >= time[length(time)-1]
     echo "reference: held copy did not reach the normal current"

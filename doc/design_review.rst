@@ -291,3 +291,142 @@ given with its corner.
      - met
      - Weakest code 0.713 V (code 0, ss_cold). Start-up 26.9 ns at the lowest code.
      - codes and startup benches
+
+6 Findings on the change for amplitude drift, junction and band
+================================================================
+
+The first circuit's misses (amp_trim, junction, junction_supply, band_low) led to a planned change: a string
+current with a designed temperature slope, a cascoded string mirror, a cascode on the follower, a pair of
+200 to 240 um and a varactor unit of about 320/0.4 um with wider diffusions. The plan went to one fresh
+reviewer with the specification, who worked cases through it with single-block runs (core transients with
+Vcnt2 fed through 3 kohm and 50 pF, about 95 DAC operating points, follower DC points and one beta
+multiplier) and hand arithmetic. No whole-VCO run, .noise or mismatch run was made in the review. The
+findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 26 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - For 1.00 V at tt and Vcnt1 = VDD - 1.0 V the core needs Vcnt2 = 2.081, 2.174 and 2.283 V at -40, 27
+       and 85 C (+1.6 mV/K), while the DAC gives -0.58 mV/K and its replica foot -0.51 mV/K. With that foot
+       the string current would need 0.824 and 1.199 of its 27 C value at -40 and 85 C. The VGS/rppd
+       current gives 1.048 and 0.954 and a moderate-inversion beta multiplier 0.878 and 1.139, so no
+       positive blend reaches it, and a correction of the string current alone cannot serve every code.
+     - fails amp_trim
+     - The foot replicates the core at its own operating density and is fed by a current with a designed
+       slope, and the steps come from a second current. The reference bench shows the slopes.
+     - drift sweep (make sweep-drift), trim bench at ss_cold and ff_hot
+   * - X2
+     - The string mirror has 168 mV across it at ss, wcs, 3.0 V, -40 C and code 15, and 104 mV at 85 C
+       with a 1.25 times hot current. A stacked cascode does not fit.
+     - fails every_code and amp_trim at 3.0 V
+     - No cascode on the string mirror. The taps move 2 mV over 3.0 to 3.6 V at tt without it.
+     - DAC bench at 3.0 V, codes bench at ss_cold
+   * - X3
+     - A follower cascode with its gate at VDD = 3.0 V leaves 0.40 V across the follower at ss, -40 C and
+       code 15, at the triode knee, and the current falls 8.9%. A gate below VDD puts code 15 into triode.
+     - margin risk, fails if the gate is below VDD
+     - No cascode on the follower. Its supply sensitivity (5.4% of core current over 3.0 to 3.6 V) is
+       met in the DAC.
+     - drift sweep at 3.0 and 3.6 V, codes bench at ss_cold
+   * - X4
+     - A 320 um unit saves 0.152 pF a side, a 200 um pair adds 0.138 pF and a 240 um pair 0.275 pF, which
+       leaves a band window of 1.0341 or 1.0323 against the 1.0348 needed.
+     - fails band_low
+     - See Y1, which shows the window out of reach once the amplitude is held.
+     - band rows at tt over 3.0/3.6 V and -40/85 C
+   * - X5
+     - A wider pair with the follower and the foot unchanged breaks the twice-beta follower.
+     - breaks the specification
+     - Follower and the foot's copies scale with the pair.
+     - netlists, DAC bench
+   * - X6
+     - 1% of Vcnt2 is about 22 mV, about 4% of amplitude, so a power-up wait stated to 1% reads a part
+       4% off. Within 2 mV it takes about seven time constants of the gate filter (about 55 pF with the
+       mirror's gate), about 100 us.
+     - fails reads after that wait
+     - The power-up row is Vcnt2 within 2 mV after the ramp, and the datasheet states that wait.
+     - reference bench (vcnt2_settle_us), vcnt2_powerup row
+   * - X7
+     - The trim budget sums to exactly 10%, eta is allowed 2%, and the drift is budgeted at tt only while
+       amp_trim is judged at ss_cold and ff_hot.
+     - margin risk
+     - Drift budgeted at ss and ff too, eta held to 1.5%.
+     - trim bench at every corner
+   * - X8
+     - The trimmed amplitude at ss_cold may be up to 1.1 V, and the junction margin falls about 0.55 V per
+       volt of amplitude, so a pair with +21 mV at 1.0 V lands near -34 mV at 1.1 V.
+     - margin risk on junction
+     - The pair is sized for the top of the trim window where the band allows.
+     - junction row at ss_cold, junction_supply row
+   * - X9
+     - A cascode with its drain on VDD and body on VSS sees 3.6 V at ff_hot, and the enable switch already
+       has 3.6 V from gate to body at L = 0.45 um.
+     - breaks a rating
+     - No cascode (X3). The enable switch stays in the device-ratings item of the pending list.
+     - function bench at ff_hot
+   * - Y1
+     - Holding the amplitude costs the band window. With Vcnt2 set for 1.0 V at VDD - 1.0 V at each
+       condition (exploration runs with the DAC replaced by an ideal Vcnt2 source, tt, 160 um pair, 400 um
+       units), the lowest Vcnt1 at 3.6 V, -40 C gives 2.4284 GHz at 0.886 V, and the highest Vcnt1 at
+       3.0 V, 85 C gives 2.4846 GHz at 1.101 V. The window ratio is 1.0231 against 1.0348. The first
+       circuit reached 1.0332 only because its amplitude drift (1.17 V at the first point, 0.78 V at the
+       second) moved the varactor's mean capacitance the right way, about 32 MHz/V. A 250/0.4 um unit with
+       1.2 um diffusions raises the ratio to 1.0270 and a 200 um pair lowers it to 1.0214.
+     - fails band_low or band_high
+     - None in the circuit. The amplitude is held for amp_trim, the band is centred so that band_high holds,
+       and band_low stays printed as unmet with its attempts.
+     - band rows at tt over 3.0/3.6 V and -40/85 C, attempts on band_low
+
+7 Findings on the drawn core
+============================
+
+Drawing and extracting the pair, the follower and the varactor bank, and running the whole VCO with the
+drawn core's parasitics, gave the findings in the following table. The exploration runs named here replace
+the DAC by an ideal Vcnt2 source behind 1 kohm and 300 pF, set at each condition for 1.0 V at
+Vcnt1 = VDD - 1.0 V, and add the extracted wiring of the blocks as loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 26 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Z1
+     - The varactor's schematic gave each diffusion a perimeter of W + 2d (401.45 um), while the kit counts
+       the gate edge too (2(W + d), as its own default and the extraction do). About 0.23 pF a side of
+       sidewall junction was missing, about 60 MHz.
+     - fails band_high once drawn
+     - ps = pd = 2(W + d) in spice/varactor_units.py, and the bank recentred.
+     - layout/varactor_areas.py (drawn area and perimeter of every diffusion), band rows
+   * - Z2
+     - Magic gives the source-side diffusion of a net to one unit and as = 0 to the other seven, so the
+       extracted bank has about 22% less junction area than drawn, and its ratio and Q read low.
+     - the extracted bank cannot be simulated
+     - None in the circuit. The main configuration keeps the bank's schematic with its extracted wiring as
+       estimated loads, the drawn areas are measured by an own script, and the item stands in the pending
+       list as a tool row.
+     - layout/varactor_areas.py, pending row kustun:tool:varactor_areas
+   * - Z3
+     - A TopMetal1 strap along every 400 um strip extracted 0.70 pF between TP and TN, about 2.4 pF of fixed
+       capacitance a side.
+     - fails band and tuning
+     - Strips fed at four heights by via stacks under TopMetal2 bars, with no full-length strap. The strap
+       resistance is 3.3% of the tank's loss (tank-strap note).
+     - parasitics bench (tank_wiring), tank-strap note
+   * - Z4
+     - The drawn core's wiring adds about 0.12 pF a side to the 0.05 pF budget, and with the kit's edge
+       perimeter the fixed share of the tank grows. With a 200 um pair and 400 um units the tuning at
+       ff_hot falls to 5.5% (exploration run at ff, bcs, 3.6 V, 85 C), against the 6% row.
+     - fails tuning
+     - The pair stays at 160 um, and the unit becomes 300/0.4 um, whose smaller overlap raises the tuning.
+     - tuning row at every corner

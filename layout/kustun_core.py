@@ -8,7 +8,7 @@ import pya
 # ==============================================================================
 # Sizes (um)
 # ==============================================================================
-STRAP_W        = 48.0     # TopMetal2 from a coil port down to the spine's middle, under 2.1% of the tank loss
+STRAP_W        = 30.0     # TopMetal2 from a coil port to the spine's middle, the widest without slits
 STUB_W         = 12.0     # TopMetal2 from the strap to the pair's edge band
 CT_W           = 10.0     # TopMetal2 from the follower's CT bus to the coil
 VSS_W          = 6.0      # Metal2 plate and band, 9 mA

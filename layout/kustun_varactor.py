@@ -46,6 +46,7 @@ VIA_ARRAY      = 0.29    # V2.b1 to V4.b1, across arrays over 3 x 3
 TOPVIA1        = 0.42
 TOPVIA1_SPACE  = 0.42
 TOPVIA1_ENC    = 0.1
+TOPMETAL1_ENC  = 0.42    # TV1.d
 TOPVIA2        = 0.9
 TOPVIA2_SPACE  = 1.06
 TOPVIA2_ENC    = 0.5
@@ -152,8 +153,10 @@ for metal in ("Metal2", "Metal3", "Metal4", "Metal5"):
     box(stack, metal, -outer_m1, stack_low - 0.1, outer_m1, stack_high + 0.1)
 for cut in ("Via2", "Via3", "Via4"):
     cuts(stack, cut, -outer_m1 + 0.05, stack_low, outer_m1 - 0.05, stack_high, VIA, VIA_SPACE, VIA_ARRAY)
-cuts(stack, "TopVia1", -outer_m1 + TOPVIA1_ENC, stack_low, outer_m1 - TOPVIA1_ENC, stack_high,
-     TOPVIA1, TOPVIA1_SPACE)
+# TopVia1 must sit 0.42 um inside the TopMetal1 pad (TV1.d) as well as
+# inside Metal5, which grows with the diffusion while the pad does not.
+topvia1_reach = min(outer_m1 - TOPVIA1_ENC, PAD_TM1 / 2 - TOPMETAL1_ENC)
+cuts(stack, "TopVia1", -topvia1_reach, stack_low, topvia1_reach, stack_high, TOPVIA1, TOPVIA1_SPACE)
 box(stack, "TopMetal1", -PAD_TM1 / 2, 0, PAD_TM1 / 2, BAR_TM2)
 cuts(stack, "TopVia2", -PAD_TM1 / 2 + TOPVIA2_ENC, TOPVIA2_ENC, PAD_TM1 / 2 - TOPVIA2_ENC,
      BAR_TM2 - TOPVIA2_ENC, TOPVIA2, TOPVIA2_SPACE)

@@ -4,26 +4,42 @@
 .subckt kustun_dac VDD VDDD VSS TRIM0 TRIM1 TRIM2 TRIM3 EN VCNT2 EN_HV ENB_HV
 
 *---- retuning parameters
-* string unit, about 8.5 ohm and 7.7 mV at typical
-.param unit_w   = 20u
-.param unit_l   = 0.675u
-* code 0 sits n00 units above the foot: the tester's 1.0 V lands near
-* code 7 at tt, 6 at ff and 10 at ss, and code 0 still starts everywhere
-.param n00 = 21
-* unit counts between adjacent taps, about 3% of amplitude a code at tt
+* string unit, about 9 ohm and 6 mV at typical
+.param unit_w        = 20u
+.param unit_l        = 0.675u
+* code 0 sits n00 units above the foot
+.param n00           = 20
+* unit counts between adjacent taps
 .param n01 = 2   n02 = 2   n03 = 2   n04 = 2   n05 = 2
 .param n06 = 3   n07 = 3   n08 = 3   n09 = 3   n10 = 4
 .param n11 = 4   n12 = 4   n13 = 5   n14 = 5   n15 = 6
-* string current as a multiple of the reference current, about 0.8 mA
-.param ref_ratio = 42
+* string current, 30 copies of twice the constant-gm current (0.67 mA)
+.param string_ratio  = 30
+* foot feed, 40 copies of its blend branch (0.98 mA)
+.param feed_ratio    = 40
+* foot feed blend in widths of VGS/R and constant-gm copies
+.param feed_vgs_w    = 11.3u
+.param feed_gm_w     = 48u
+* supply sink resistor, 2.0 kohm, sets the fall of every tap with VDD
+.param sink_l        = 15.5u
 * reference resistor, 45 kohm, carries one VGS (about 19 uA at typical)
-.param ref_l    = 175u
+.param ref_l         = 175u
+* constant-gm resistor, 6.3 kohm (about 11 uA at typical)
+.param gm_l          = 24u
 * mirror degeneration, 7.3 kohm in each reference branch
-.param deg_l    = 28u
-* foot width as a fraction of the core's follower and pair widths
-.param foot_ratio = 0.30
+.param deg_l         = 28u
+* string mirror degeneration, 5.2 kohm a branch, for headroom at 3.0 V
+.param string_deg_l  = 20u
+* gate filters, 20 kohm then 80 kohm
+.param filter1_l     = 77u
+.param filter2_l     = 308u
+.param sink_filter_l = 385u
+* core widths that the foot copies, and the fraction it copies them at
+.param follower_w    = 320u
+.param pair_w        = 160u
+.param foot_ratio    = 0.30
 
-*---- reference core
+*---- VGS reference
 xm1   Y     X     VSS   VSS   sg13_hv_nmos  w=10u  l=2u   ng=2
 xm2   A     Y     X     VSS   sg13_hv_nmos  w=10u  l=1u   ng=2
 xrref X     VSS   VSS         rppd          w=1u   l={ref_l}
@@ -32,7 +48,7 @@ xp2   Y     A     P2S   VDD   sg13_hv_pmos  w=80u  l=2u   ng=8
 xrp1  VDD   P1S   VDD         rppd          w=1u   l={deg_l}
 xrp2  VDD   P2S   VDD         rppd          w=1u   l={deg_l}
 
-*---- start-up
+*---- VGS reference start-up
 * The stack holds S high while X is at zero, so MS pulls A down and the
 * loop starts. Once X carries a VGS, MD holds S near VSS and MS is off.
 xmd   S     X     VSS   VSS   sg13_hv_nmos  w=2u   l=1u   ng=1
@@ -40,28 +56,79 @@ xpu1  N1    N1    VDD   VDD   sg13_hv_pmos  w=1u   l=20u  ng=1
 xpu2  S     S     N1    N1    sg13_hv_pmos  w=1u   l=20u  ng=1
 xms   A     S     VSS   VSS   sg13_hv_nmos  w=1u   l=4u   ng=1
 
+*---- constant-gm reference
+* K = 8 at 2 um length puts both devices near weak inversion, where the
+* current rises as about T / R: 0.82 at -40 C and 1.16 at 85 C of its 27 C
+* value, the slope that the taps above the foot need.
+xb1   BN    BN    VSS   VSS   sg13_hv_nmos  w=160u   l=2u  ng=16
+xb2   BD    BN    BS    VSS   sg13_hv_nmos  w=1280u  l=2u  ng=64
+xrb   BS    VSS   VSS         rppd          w=1u   l={gm_l}
+xq1   BN    BD    Q1S   VDD   sg13_hv_pmos  w=80u  l=2u   ng=8
+xq2   BD    BD    Q2S   VDD   sg13_hv_pmos  w=80u  l=2u   ng=8
+xrq1  VDD   Q1S   VDD         rppd          w=1u   l={deg_l}
+xrq2  VDD   Q2S   VDD         rppd          w=1u   l={deg_l}
+
+*---- constant-gm start-up
+* as for the VGS loop; MD2 is wide because BN is only about 0.6 V
+xmd2  S2    BN    VSS   VSS   sg13_hv_nmos  w=20u  l=1u   ng=2
+xpu3  N2    N2    VDD   VDD   sg13_hv_pmos  w=1u   l=20u  ng=1
+xpu4  S2    S2    N2    N2    sg13_hv_pmos  w=1u   l=20u  ng=1
+xms2  BD    S2    VSS   VSS   sg13_hv_nmos  w=1u   l=4u   ng=1
+
 *---- string current
 * The string sees the mirror's noise times the tap resistance, so the mirror
-* is degenerated and its gate filtered well below 1 MHz. The filter hangs on
-* its own diode branch (M3, P4) to keep its slow charge out of the loop.
-* M4 holds the drain of M3 off VDD, so that branch does not follow the supply.
-xm3   C3    X     VSS   VSS   sg13_hv_nmos  w=10u  l=2u   ng=2
-xm4   A2    Y     C3    VSS   sg13_hv_nmos  w=10u  l=1u   ng=2
+* is degenerated and its gate filtered by two RC sections. Their dominant
+* pole, about 3 us, sets the settling of Vcnt2 after power-up, and a faster
+* one raises the noise at 1 MHz. The gm copy is cascoded from Y, so the
+* branch does not follow the supply.
+xmg3  C3    BN    VSS   VSS   sg13_hv_nmos  w=320u l=2u   ng=32
+xmg4  A2    Y     C3    VSS   sg13_hv_nmos  w=10u  l=1u   ng=2
 xp4   A2    A2    P4S   VDD   sg13_hv_pmos  w=80u  l=2u   ng=8
-xrp4  VDD   P4S   VDD         rppd          w=1u   l={deg_l}
-xrg   A2    AF    VDD         rppd          w=1u   l=770u
-xcg1  VDD   AF                cap_cmim      w=95u  l=95u
-xcg2  VDD   AF                cap_cmim      w=95u  l=95u
+xrp4  VDD   P4S   VDD         rppd          w=1u   l={string_deg_l}
+xrg1  A2    AF1   VDD         rppd          w=1u   l={filter1_l}
+xcg1  VDD   AF1               cap_cmim      w=95u  l=95u
+xcg2  VDD   AF1               cap_cmim      w=95u  l=95u
+xrg2  AF1   AF    VDD         rppd          w=1u   l={filter2_l}
 xcg3  VDD   AF                cap_cmim      w=95u  l=95u
-xp3   T15   AF    P3S   VDD   sg13_hv_pmos  w={ref_ratio*80u}  l=2u  ng={ref_ratio*8}
-xrp3  VDD   P3S   VDD         rppd          w={ref_ratio*1u}  l={deg_l}
+xp3   T15   AF    P3S   VDD   sg13_hv_pmos  w={string_ratio*80u}  l=2u  ng={string_ratio*8}
+xrp3  VDD   P3S   VDD         rppd          w={string_ratio*1u}  l={string_deg_l}
+
+*---- foot feed
+* The foot current is the string current plus this feed less the supply
+* sink. The feed is nearly flat with temperature, so the foot current rises
+* less steeply than the string's, which keeps code 0 on the core's need.
+xm5   C5    X     VSS   VSS   sg13_hv_nmos  w={feed_vgs_w}  l=2u   ng=2
+xmg5  C5    BN    VSS   VSS   sg13_hv_nmos  w={feed_gm_w}   l=2u   ng=8
+xm6   A3    Y     C5    VSS   sg13_hv_nmos  w=10u  l=1u   ng=2
+xp6   A3    A3    P6S   VDD   sg13_hv_pmos  w=80u  l=2u   ng=8
+xrp6  VDD   P6S   VDD         rppd          w=1u   l={deg_l}
+xrf1  A3    AF2   VDD         rppd          w=1u   l={filter1_l}
+xcf1  VDD   AF2               cap_cmim      w=95u  l=95u
+xcf2  VDD   AF2               cap_cmim      w=95u  l=95u
+xrf2  AF2   AF3   VDD         rppd          w=1u   l={filter2_l}
+xcf3  VDD   AF3               cap_cmim      w=95u  l=95u
+xp5   FOOT  AF3   P5S   VDD   sg13_hv_pmos  w={feed_ratio*80u}  l=2u  ng={feed_ratio*8}
+xrp5  VDD   P5S   VDD         rppd          w={feed_ratio*1u}  l={deg_l}
+
+*---- supply sink
+* Draws (VDD - VGS) / 2.0 kohm (0.81 mA) out of the foot, so every tap
+* falls about 0.12 V per volt of supply. That holds the amplitude against
+* the follower's channel-length modulation and the tank's loss, which both
+* raise it with VDD at a fixed Vcnt2.
+xrs   VDD   SB    VSS         rppd          w=2u   l={sink_l}
+xns1  SB    SB    NS1   VSS   sg13_hv_nmos  w=40u  l=1u   ng=4
+xrn1  NS1   VSS   VSS         rppd          w=4u   l=6u
+xrgs  SB    SBF   VSS         rppd          w=1u   l={sink_filter_l}
+xcs1  SBF   VSS               cap_cmim      w=95u  l=95u
+xns2  FOOT  SBF   NS2   VSS   sg13_hv_nmos  w=40u  l=1u   ng=4
+xrn2  NS2   VSS   VSS         rppd          w=4u   l=6u
 
 *---- replica foot
-* top copies the follower and its 20 ohm source resistor, bottom a pair
-* device, both at the core's density for code 0
-xft   FOOT  FOOT  FS    VSS   sg13_hv_nmos  w={foot_ratio*320u}  l=0.45u  ng=16
+* top copies the follower and its 20 ohm source resistor, bottom both pair
+* devices, at 0.3 of their widths and about 0.84 mA
+xft   FOOT  FOOT  FS    VSS   sg13_hv_nmos  w={foot_ratio*follower_w}  l=0.45u  ng=16
 xrf   FS    FM    VSS         rppd          w=2u   l={2u*20/(260*foot_ratio)}
-xfb   FM    FM    VSS   VSS   sg13_hv_nmos  w={foot_ratio*320u}  l=0.45u  ng=16
+xfb   FM    FM    VSS   VSS   sg13_hv_nmos  w={foot_ratio*2*pair_w}  l=0.45u  ng=16
 
 *---- tap string
 xr00  FOOT  T00   VSS   rppd  w={unit_w}  l={n00*unit_l}

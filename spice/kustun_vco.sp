@@ -19,12 +19,20 @@ xbuffer    VDD  VSS  TP  TN  EN_HV  ENB_HV  OUTP  OUTN       kustun_buffer
 xdetector  VDD  VSS  TP  TN  CT  EN_HV  ENB_HV  DET  REP    kustun_detector
 
 *---- estimated wire loads
-* Tank wires run about 150 um per side from the coil ports across the core
-* to the buffer and detector taps (0.05 pF each, budget). CT and VCNT2 are
-* short, low-impedance or filtered nets.
-c_wire_tp     TP     VSS  50f
-c_wire_tn     TN     VSS  50f
-c_wire_ct     CT     VSS  30f
-c_wire_vcnt2  VCNT2  VSS  20f
+* The varactor bank is simulated as its schematic, so the wiring that its
+* own extraction finds (layout/kustun_varactor.py, 200 um units) stands
+* here. The pair and the follower carry their own extracted wiring.
+c_var_tp_vcnt1  TP     VCNT1  304f
+c_var_tn_vcnt1  TN     VCNT1  298f
+c_var_tp        TP     VSS    53f
+c_var_tn        TN     VSS    51f
+c_var_tank      TP     TN     41f
+* The core's tank route (layout/kustun_core.py, extracted) and about 100 um
+* of TopMetal2 on to the buffer and detector taps outside the core. CT and
+* VCNT2 are short, low-impedance or filtered nets.
+c_wire_tp       TP     VSS    48f
+c_wire_tn       TN     VSS    46f
+c_wire_ct       CT     VSS    30f
+c_wire_vcnt2    VCNT2  VSS    20f
 
 .ends kustun_vco
