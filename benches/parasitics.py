@@ -50,11 +50,11 @@ def farads(word):
     return float(match.group(1)) * SCALE[match.group(2).lower()]
 
 
-def wiring(ports, body):
-    """Capacitance on each tank node from the capacitor lines of one subcircuit."""
+def wiring(body, nodes=NODES):
+    """Capacitance on each of the nodes from the capacitor lines of one subcircuit."""
     found = dict.fromkeys(NODES, 0.0)
     for name, first, second, value, *_ in (words for words in body if words[0][0] in "cC"):
-        for node in {first.upper(), second.upper()} & set(NODES) & set(ports):
+        for node in {first.upper(), second.upper()} & set(nodes):
             found[node] += farads(value)
     return found
 
@@ -67,13 +67,14 @@ for cell in EXTRACTED:
     ports, body = cells[cell]
     if not any(words[0][0] in "cC" for words in body):
         sys.exit(f"{cell} carries no wiring capacitance: it is not an extracted netlist")
-    for node, value in wiring(ports, body).items():
+    for node, value in wiring(body, set(NODES) & set(ports)).items():
         extracted[node] += value
 
 top = subcircuits(TOP.read_text()).get("kustun_vco")
 if top is None:
     sys.exit(f"{TOP} has no kustun_vco subcircuit")
-estimated = wiring(*top)
+# TP, TN and CT are the top cell's inner nets
+estimated = wiring(top[1])
 if not estimated["TP"] or not estimated["TN"]:
     sys.exit(f"{TOP} has no estimated load on TP or TN")
 

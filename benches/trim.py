@@ -15,15 +15,15 @@ from kustun.errors import SimulationError  # noqa: E402
 
 # ---- tester settings
 # The reading target is eta x A/2 for A = 1.0 V, plus the DC drop of one
-# coil half (1.53 ohm at about 4.5 mA), which the replica on CT sees and the
-# tank followers do not.
-# Eta is the whole VCO's own, at tt, 3.3 V, 27 C and A = 1.0 V, from the reads
-# of codes 0 and 1 in the first sign-off run with the 400 um varactor units.
-# The detector driven by pure sines on a DC centre tap gives 0.678, and the
-# tester must use the figure of the part as it runs.
+# coil half (1.53 ohm at half the core current), which the replica on CT
+# sees and the tank followers do not. Both are the whole VCO's own, from the
+# tt read of code 7 in the clean-clone CI run started at 07:03 UTC on
+# 2026-12-25 (A = 1.0035 V, REP - DET = 0.36496 V, core current 6.58 mA):
+# eta 0.717 and 5.0 mV. The detector driven by pure sines on a DC centre tap
+# gives 0.678, and the tester must use the figure of the part as it runs.
 TARGET_AMPLITUDE = 1.0
-ETA_NOMINAL = 0.719
-COIL_DROP = 0.0069
+ETA_NOMINAL = 0.717
+COIL_DROP = 0.0050
 TARGET_READING = ETA_NOMINAL * TARGET_AMPLITUDE / 2 + COIL_DROP
 TESTER = vco_deck.Condition(3.3, 1.2, 27.0)
 MID_CODE = 8

@@ -430,3 +430,67 @@ Vcnt1 = VDD - 1.0 V, and add the extracted wiring of the blocks as loads.
      - fails tuning
      - The pair stays at 160 um, and the unit becomes 300/0.4 um, whose smaller overlap raises the tuning.
      - tuning row at every corner
+
+8 Findings after the first circuit, and their status
+=====================================================
+
+The review of the landed first circuit found W1 to W8. Their fixes and the runs that cover them are given
+in the following table. The figures are from the clean-clone CI run given in the README unless a note or
+another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 12 28 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix and status
+     - Covered by
+   * - W1
+     - A fixed code's amplitude fell 3 to 5 mV/K and moved about 10% over 3.0 to 3.6 V, so amp_trim missed
+       at ss_cold (16.7%) and ff_hot (12.7%).
+     - fails amp_trim
+     - Three DAC currents (X1). amp_trim met at every corner. The fixed code's drift at tt is within 4% at
+       five of six points and -5.3% at 3.0 V and 85 C (400 um units), listed as amplitude_drift.
+     - trim bench, make sweep-drift, amplitude-temperature note
+   * - W2
+     - Junction margin -0.079 V at ss_cold and -0.006 V at tt, 3.0 V, -40 C.
+     - fails junction, junction_supply
+     - The held amplitude lowers the ss_cold peak. Met at +0.030 V at ss_cold. The pair stays at 160 um
+       (Z4).
+     - trim bench, junction and junction_supply rows, attempts on junction
+   * - W3
+     - band_low 2.4191 GHz at tt, 3.6 V, -40 C.
+     - fails band_low
+     - Out of reach once the amplitude is held (Y1): three attempts recorded, band centred for band_high.
+     - band rows, attempts on band_low
+   * - W4
+     - Code 0 at tt MOS, worst-case passives, 3.0 V, 85 C swung 0.029 V at 150 ns.
+     - fails every_code, startup_low off the corners
+     - The DAC raises the core current when hot. 47 ns to 90% there. Seven crossings surveyed, the two
+       hot, low-supply ones kept as rows.
+     - crossings note, signoff/kustun_crossings.toml
+   * - W5
+     - CI took 2688 s on 8 cores, about three hours on 2 cores.
+     - margin risk
+     - 8 ps steps where only amplitude is judged, codes at 80 ns side by side, samples judged at VDD - 1.0 V
+       alone, the tester's read reused as the tt confirmation, block configurations beside the main one.
+     - CI time and each bench's wall time in the README
+   * - W6
+     - 1,100 of the function bench's 1,176 lines were the typed-out device-voltage check.
+     - style
+     - The check is in two generated includes, held to their generator by [[rebuilt]]. A missing node
+       stops the run.
+     - rebuilt check, function bench
+   * - W7
+     - Vcnt2 took 54 us to 1% and 91 us to 1 mV after a 1 us ramp while reference_startup read 0 us.
+     - unstated wait
+     - Two-section gate filters. vcnt2_powerup row (2 mV, X6) with a 40 us limit, met at 22 to 30 us.
+     - reference bench, vcnt2_powerup row, crossings note
+   * - W8
+     - A 0.5 um Metal1 strap along a 400 um finger would pull the unit's Q into single figures.
+     - hidden loss
+     - Strips fed at four heights through stacks to TopMetal2 bars. The straps are 2.4% of the tank's loss,
+       the core's route about 3.3%.
+     - tank-strap note, core route row

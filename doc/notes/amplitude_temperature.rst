@@ -53,7 +53,9 @@ tighter corner.
 2 Drift at typical process
 ==========================
 
-The drift sweep ran the whole VCO on the schematic at tt and code 8, the code that the trim bench chose at
+The drift sweep was run with the 400/0.4 um varactor units that the bank had then, and was not repeated
+with the 200 um units. It ran the whole VCO on the schematic at
+tt and code 8, the code that the trim bench chose at
 tt, at Vcnt1 = VDD - 1.0 V (benches/sweeps/drift_sweep.py --code 8, started at 06:15 UTC on 2026-12-25,
 111 ns from enable, 3 workers, about 5 minutes). The results are given in the following table.
 
@@ -76,6 +78,12 @@ point and missed at 3.0 V and 85 C.
 
 3 Trim at the corners
 =====================
+
+The figures in this section come from the 400 um units, like the sweep. With the 200/0.4 um units and
+the drawn core's wiring, `signoff sim signoff/kustun.toml trim` at ss_cold and ff_hot (started at 06:24
+UTC on 2026-12-25) chose codes 11 and 3 and gave 7.25% and 0.74%, a junction margin of +0.030 V at
+ss_cold and a tuning range of 6.29% at ff_hot. The tt figures of that design are those of the CI run in
+the README.
 
 The trim bench (benches/trim.py) ran at tt, ss_cold and ff_hot between 05:46 and 06:15 UTC on 2026-12-25,
 on the header and netlist that the sign-off had generated for the trim bench at 05:13 UTC (extracted pair,

@@ -28,14 +28,47 @@ The blocks are listed in the following table. Each is one hand-written SPICE sub
 
 | Block | Ports | Contents |
 |---|---|---|
-| kustun_pair | TP TN VSS | two sg13_hv_nmos of 160/0.45 um |
-| kustun_follower | VDD VCNT2 CT EN_HV VSS | 320/0.45 um follower, 20 ohm rppd, NMOS enable switch |
-| kustun_varactor | TP TN VCNT1 | 16 sg13_hv_pmos units of 400/0.4 um as p+/n-well junctions, common centroid, 4 dummies |
-| kustun_dac | VDD VDDD VSS TRIM0..TRIM3 EN VCNT2 EN_HV ENB_HV | self-biased reference with start-up, rppd string on a replica foot, switch tree, 300 pF filter, level shifters |
+| kustun_pair | TP TN VSS | two sg13_hv_nmos of 160/0.45 um, drawn |
+| kustun_follower | VDD VCNT2 CT EN_HV VSS | 320/0.45 um follower, 20 ohm rppd, NMOS enable switch, drawn |
+| kustun_varactor | TP TN VCNT1 | 16 sg13_hv_pmos units of 200/0.4 um with 1.37 um diffusions as p+/n-well junctions, ABBA BAAB BAAB ABBA, 4 dummies, drawn |
+| kustun_dac | VDD VDDD VSS TRIM0..TRIM3 EN VCNT2 EN_HV ENB_HV | VGS/rppd and constant-gm references with start-up, a constant-gm string current, a blended foot feed and a supply sink, rppd string on a replica foot, switch tree, 300 pF filter, level shifters |
 | kustun_detector | VDD VSS TP TN CT EN_HV ENB_HV DET REP | PMOS peak followers on a hold capacitor, matched replica on CT |
 | kustun_buffer | VDD VSS TP TN EN_HV ENB_HV OUTP OUTN | differential PMOS source followers |
 | kustun_coil | TP TN CT | lumped coil model, outside the macro |
+| kustun_core | TP TN CT VCNT1 VCNT2 EN_HV VDD VSS | the drawn core: pair, follower and varactor bank with the tank route |
 | kustun_vco | VDD VDDD VSS VCNT1 TRIM0..TRIM3 EN OUTP OUTN DET REP | top cell with estimated wire loads |
+
+The DAC holds a fixed code's amplitude over supply and temperature. The constant-gm string current sets
+the drop of each tap above the replica foot with the slope that the core needs, the foot is fed by a blend
+of both references, and a sink of (VDD - VGS) / 2 kohm pulls every tap down about 0.12 V per volt of
+supply, which offsets the follower's channel-length modulation and the tank's loss at the higher Vcnt1
+(doc/notes/amplitude_temperature.rst).
+
+### 1.1 Drawn core
+
+The pair, the follower and the varactor bank are drawn by short KLayout scripts in layout/ from the kit's
+PCells, and layout/kustun_core.py places them with the symmetric TopMetal2 tank route. The figure below is
+made by layout/plot_core.py from the built GDS.
+
+![Drawn core](doc/figures/core_layout.png)
+
+The drawn blocks are listed in the following table, with their own configurations, which hold DRC, LVS,
+the extraction (capacitance only) and one row on the block alone.
+
+| Block | Size (um) | Matching | Configuration and row |
+|---|---|---|---|
+| kustun_pair | 32.1 x 25.0 | 8 units of 2 fingers, ABBABAAB, dummies at both ends, TN drawn as TP turned 180 degrees | signoff/kustun_pair.toml, negative conductance at 5 mA |
+| kustun_follower | 37.1 x 63.3 | follower, source resistor and enable switch stacked on the current path | signoff/kustun_follower.toml, CT resistance at 3 and 9 mA |
+| kustun_varactor | 129.4 x 210.3 | one line of 20 strips, ntap1 between strips, fed at four heights from TopMetal2 bars | signoff/kustun_varactor.toml, capacitance ratio over Vcnt1, and the planted layout fault |
+| kustun_core | 169.4 x 305.7 | TP and TN mirrored about the core's axis, coil ports on one edge | signoff/kustun_core.toml, TP/TN route imbalance |
+
+In the main configuration the pair and the follower are simulated as extracted. The varactor bank stays
+schematic, because Magic's extraction through signoff gives each net's source-side diffusion to one unit
+and none to the others (a tool item in signoff/pending). Its extracted wiring is added to kustun_vco as
+estimated loads, and layout/varactor_areas.py measures every drawn diffusion against the netlist's areas
+and perimeters. layout/own_rules.py measures LU.b and the wide-metal spacing rules on each drawn block,
+beside the kit's deck that signoff runs. Hand estimates of the tank wires' series resistance are in
+doc/notes/tank_straps.rst and the design review (W8).
 
 ## 2 Results
 
@@ -93,7 +126,9 @@ Two commands do all the set-up on a fresh machine, from the project's root:
 
 ```
 make          # runs the whole VCO at typical and prints its figures
-make check    # runs the tests and the sign-off that CI runs, then prints signoff/pending
+make layout   # draws the core's GDS into build/gds (never committed)
+make check    # runs the tests, the own layout-rule checks and the sign-off that CI runs, then prints
+              # each bench's wall time and signoff/pending
 ```
 
 The project needs the EDA tools of the machine image (ngspice, OpenVAF, KLayout, Magic, Netgen) with the
@@ -106,11 +141,21 @@ The tester procedure is `kustun.tester.trim`. It reads REP - DET for a code, sea
 reads and picks the code whose reading is nearest the target. The trim bench (benches/trim.py) runs it on
 transistors and confirms the chosen code.
 
-Longer runs outside CI are make targets: `make sweep-vcnt2` (amplitude against Vcnt2) and `make sweep-band`
-(band edges over supply and temperature). Their results are in doc/notes/.
+Longer runs outside CI are make targets: `make sweep-vcnt2` (amplitude against Vcnt2), `make sweep-band`
+(band edges over supply and temperature) and `make sweep-drift` (a fixed code's amplitude over supply and
+temperature at typical process). Their results are in doc/notes/.
+
+The sign-off runs five configurations. signoff/kustun.toml (kind models) holds every locked row on the
+whole VCO. signoff/kustun_pair.toml, kustun_follower.toml, kustun_varactor.toml and kustun_core.toml (kind
+analog) hold each drawn block's DRC, LVS, extraction and own row, and signoff/kustun_crossings.toml holds
+the start-up rows at the hot, low-supply crossings of the specification's ranges. The block
+configurations run beside the main one, on a core each.
 
 ## 4 Documents
 
 - doc/design_review.rst: faults found in the plan and in later changes, with their fixes and the runs that cover them.
 - doc/notes/: one note for each design failure met, with its cause and fix, and the recorded sweeps.
-- doc/attempts/: the attempts on each specification row that is not met yet, with the run and figure of each.
+- doc/attempts/: the attempts on each specification row that was missed, with the run and figure of each.
+- doc/notes/crossings.rst: every block's shortest bench at seven crossings of the specification's ranges.
+- doc/notes/tank_straps.rst: the tank wires' series resistance and current density, by hand.
+- doc/notes/amplitude_temperature.rst: the DAC's three currents and the drift sweep.
