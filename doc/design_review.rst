@@ -492,5 +492,5 @@ another run is named.
      - A 0.5 um Metal1 strap along a 400 um finger would pull the unit's Q into single figures.
      - hidden loss
      - Strips fed at four heights through stacks to TopMetal2 bars. The straps are 2.4% of the tank's loss,
-       the core's route about 3.3%.
+       the core's route about 3.5% (DC estimate).
      - tank-strap note, core route row

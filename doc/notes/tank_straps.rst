@@ -92,3 +92,25 @@ Spine at the port, TopMetal2 12 um    8 mA                192 mA         4.2%
 
 The contact Metal1 carries at most 47.5 um of strip current on each side of a feed, split between the
 source and drain lines. Its limit is the specification's figure for Metal1 lines of 0.16 to 0.36 um.
+
+5 Core route
+============
+
+layout/kustun_core.py joins the bank's spines and the pair to the coil ports with TopMetal2. The pieces of
+each side's route are given in the following table, with the width that the script draws, and the
+resistance at 11 mohm/sq.
+
+====================================  ===================  =============
+Piece                                 Length x width (um)  R (mohm)
+====================================  ===================  =============
+Coil port to the spine's middle       154 x 30             56
+Stub from the strap to the pair       37 x 12              34
+CT, follower to the coil port         7.5 x 10             8
+====================================  ===================  =============
+
+The coil current reaches the bank's four feed bars and the pair through these pieces, about 75 mohm a
+side when weighted by each part's share of the tank current. In series with each coil half's 1.53 ohm,
+that is about 3.5% of the loaded tank's loss (Rp about 207 ohm), under the limit of 5%. The strap is
+30 um wide, the widest that TopMetal2 takes without slits (Slt.c.TM2). This is a DC estimate. The skin
+depth at 2.44 GHz, about 1.7 um against TopMetal2's 3 um, can raise it by up to half, which would reach
+about 5%.

@@ -72,53 +72,84 @@ doc/notes/tank_straps.rst and the design review (W8).
 
 ## 2 Results
 
-The figures below come from the CI run on a clean clone started at 00:27 UTC on 2026-12-25 (`.ci/run`,
-which ran `signoff run signoff/kustun.toml`). Every figure is from the schematic with estimated wire loads.
-None comes from an extracted layout or from the model, which are not built yet. The run ended
-`SIGNOFF OPEN`, so every row that failed stands in signoff/pending. The specification's rows are given in
-the following table, at mid Vcnt1 (VDD - 1.0 V) unless stated.
+The figures below come from the CI run on a clean clone started at 07:33 UTC on 2026-12-25
+(`.ci/run`, which ran `make check`). Every figure of the main configuration is from the whole VCO with the
+pair and the follower extracted (capacitance only) and the DAC, detector, buffer and varactor bank
+schematic, the bank with its drawn wiring as estimated loads (section 1.1). signoff prints such a figure
+as "on the schematic", since part of the circuit is. None comes from a model, which is not built yet. The
+main run ended `SIGNOFF OPEN`, so every row that failed stands in signoff/pending. The specification's rows
+are given in the following table, at mid Vcnt1 (VDD - 1.0 V) unless stated.
 
 | Row | Limit | tt (3.3 V, 27 C) | ss_cold (3.0 V, -40 C) | ff_hot (3.6 V, 85 C) | Status |
 |---|---|---|---|---|---|
-| Frequency, mid code | 2.318 to 2.562 GHz at tt, 2.196 to 2.684 GHz | 2.4598 GHz | 2.3710 GHz | 2.5458 GHz | met |
-| Swing at the divider input, mid code | at least 0.3 V | 0.826 V | 0.828 V | 0.768 V | met |
-| Power at 3.3 V, mid code | at most 65 mW | 39.2 mW | | | met |
-| Start-up to 90%, lowest code | at most 200 ns | 24.5 ns | 26.5 ns | 26.9 ns | met |
-| Start-up to 90%, highest code | at most 200 ns | 10.7 ns | 11.7 ns | 11.5 ns | met |
-| Weakest code's amplitude | at least 0.2 V | 0.758 V | 0.713 V | 0.724 V | met |
-| Reference after a 1 us VDD ramp | at most 5 us | 0 us | 0 us | 0 us | met |
-| Reference from zero current (own row) | at most 5 us | 0.052 us | 0.060 us | 0.053 us | met |
-| Trimmed code | | 6 | 9 | 5 | |
-| Amplitude error after trim | at most 10% | 0.95% | 16.73% | 12.71% | missed, pending |
-| Amplitude error after trim, 10 mismatch samples | at most 10% | 0.05 to 2.29% | | | met |
-| Amplitude at mid code before trim | reported | 1.075 V | 0.959 V | 1.128 V | 1.021 to 1.106 V over 10 samples at tt |
-| Current-limited regime | at least 0.5 | 0.939 | 1.012 | 0.883 | met |
-| Junction margin, trimmed | at least 0 V | 0.333 V | -0.079 V | 0.724 V | missed, pending |
-| HD3, trimmed, worst over Vcnt1 | at most -30 dBc | -45.1 dBc | -43.5 dBc | -46.0 dBc | met |
-| Tuning range from Vcnt1 | at least 6% | 8.22% | 10.22% | 6.75% | met |
-| f at VDD - 1.7 V / VDD - 0.3 V | | 2.3450 / 2.5462 GHz | 2.2229 / 2.4622 GHz | 2.4528 / 2.6241 GHz | |
-| Band offset | reported | 3.8 MHz | -99.2 MHz | 96.7 MHz | |
-| Phase noise at 1 MHz, Leeson estimate, worst over Vcnt1 | at most -115 dBc/Hz | -124.0 dBc/Hz | -126.3 dBc/Hz | -122.2 dBc/Hz | met |
-| Phase noise at typical (stretch) | at most -120 dBc/Hz | -124.0 dBc/Hz | | | met |
+| Frequency, mid code | 2.318 to 2.562 GHz at tt, 2.196 to 2.684 GHz | 2.4824 GHz | 2.3933 GHz | 2.5578 GHz | met |
+| Swing at the divider input, mid code | at least 0.3 V | 0.799 V | 0.581 V | 0.898 V | met |
+| Power at 3.3 V, mid code | at most 65 mW | 43.9 mW | | | met |
+| Start-up to 90%, lowest code | at most 200 ns | 22.3 ns | 45.5 ns | 17.5 ns | met |
+| Start-up to 90%, highest code | at most 200 ns | 10.5 ns | 17.6 ns | 8.9 ns | met |
+| Weakest code's amplitude | at least 0.2 V | 0.760 V | 0.510 V | 0.907 V | met |
+| Reference after a 1 us VDD ramp | at most 5 us | 0.218 us | 0.215 us | 0.216 us | met |
+| Reference from zero current (own row) | at most 5 us | 0.447 us | 0.575 us | 0.401 us | met |
+| Vcnt2 within 2 mV after the ramp (own row) | at most 40 us | 25.6 us | 29.1 us | 22.3 us | met |
+| Trimmed code | | 7 | 11 | 3 | |
+| Amplitude error after trim | at most 10% | 0.35% | 7.25% | 0.74% | met |
+| Amplitude error after trim, 10 mismatch samples | at most 10% | 0.19 to 1.81% | | | met |
+| Amplitude at mid code before trim | reported | 1.040 V | 0.838 V | 1.157 V | 1.004 to 1.075 V over 10 samples at tt |
+| Current-limited regime | at least 0.5 | 0.960 | 1.016 | 0.880 | met |
+| Junction margin, trimmed | at least 0 V | 0.339 V | 0.030 V | 0.671 V | met |
+| HD3, trimmed, worst over Vcnt1 | at most -30 dBc | -44.5 dBc | -44.4 dBc | -43.2 dBc | met |
+| Tuning range from Vcnt1 | at least 6% | 7.79% | 10.07% | 6.29% | met |
+| f at VDD - 1.7 V / VDD - 0.3 V | | 2.3691 / 2.5612 GHz | 2.2481 / 2.4863 GHz | 2.4742 / 2.6349 GHz | |
+| Band offset | reported | | -74.6 MHz | 112.8 MHz | |
+| Phase noise at 1 MHz, Leeson estimate, worst over Vcnt1 | at most -115 dBc/Hz | -124.5 dBc/Hz | -124.3 dBc/Hz | -123.8 dBc/Hz | met |
+| Phase noise at typical (stretch) | at most -120 dBc/Hz | -124.5 dBc/Hz | | | met |
 | Model agreement | at most 1% | | | | not built, pending |
-| Extracted tank wiring (reported) | | | | | not built, pending |
+| Extracted tank wiring (reported) | | 513 fF on TP (67 fF extracted in the pair and follower, 446 fF of estimated loads from the bank's and the route's extractions), 10 fF more than on TN | | | reported |
 
-The phase-noise estimate takes its three inputs from the same run. At tt and the lowest Vcnt1 the
-amplitude is 0.849 V, the loaded tank has Rp = 207 ohm and QL = 6.77, and the device noise factor from
-.noise at the switching bias is 2.78. The Vcnt2 noise term adds -135.0 dBc/Hz, for a sum of -123.7 dBc/Hz.
-
-Band coverage is judged at typical process and the tester's code (6) over supply and temperature, as given
-in the following table.
+Band coverage is judged at typical process and the tester's code (7) over supply and temperature, as given
+in the following table. band_low is out of reach once the amplitude is held for amp_trim (three attempts
+in doc/attempts/band_low.rst, design review Y1), and stays printed as unmet.
 
 | VDD, temp | f at VDD - 1.7 V (at most 2.400 GHz) | f at VDD - 0.3 V (at least 2.4835 GHz) | Junction margin (own row, at least 0 V) |
 |---|---|---|---|
-| 3.0 V, -40 C | 2.3043 GHz | 2.5248 GHz | -0.006 V, missed |
-| 3.0 V, 85 C | 2.2393 GHz | 2.4993 GHz | 0.187 V |
-| 3.6 V, -40 C | 2.4191 GHz, missed | 2.5801 GHz | 0.499 V |
-| 3.6 V, 85 C | 2.3798 GHz | 2.5637 GHz | 0.682 V |
+| 3.0 V, -40 C | 2.3340 GHz | 2.5501 GHz | 0.092 V |
+| 3.0 V, 85 C | 2.2573 GHz | 2.5086 GHz | 0.045 V |
+| 3.6 V, -40 C | 2.4528 GHz, missed | 2.6100 GHz | 0.688 V |
+| 3.6 V, 85 C | 2.3991 GHz | 2.5723 GHz | 0.604 V |
 
-One whole-VCO transient (151 ns, the function bench at tt) took 120 s on one core of an idle machine. The
-whole CI run took 2688 s on 8 cores.
+The phase-noise estimate takes its three inputs from the same run. At tt and the lowest Vcnt1 the
+amplitude is 0.824 V, the loaded tank has Rp = 192 ohm and QL = 6.28, and the device noise factor from
+.noise at the switching bias is 2.16. The Vcnt2 noise term, with 1.68 nV/rtHz at CT, adds -134.4 dBc/Hz,
+for a sum of -124.0 dBc/Hz. The amplitude at the trimmed code is 17.9% lower at the lowest Vcnt1 and 10.5%
+higher at the highest, at tt.
+
+The drawn blocks' own configurations gave the results in the following table.
+
+| Configuration | DRC | LVS | Own row | Verdict |
+|---|---|---|---|---|
+| kustun_pair | no violation | match | negative conductance at 5 mA: 7.23 / 7.92 / 6.57 mS against 6.6 mS, open | SIGNOFF OPEN |
+| kustun_follower | no violation | match | CT resistance at 3 and 9 mA within 30 to 100 ohm | SIGNOFF PASS |
+| kustun_varactor | no violation | match | capacitance ratio 1.150 at ff_hot against 1.153 on the faulty extraction (tool item), planted layout fault caught by LVS | SIGNOFF OPEN |
+| kustun_core | no violation | match | TP/TN route imbalance within 2% | SIGNOFF PASS |
+| kustun_crossings | | | start-up at the two hot, low-supply crossings met | SIGNOFF PASS |
+
+The wall time of each bench in that run is given in the following table. signoff runs one bench a core on
+all 8 cores, and the command benches start up to 4 more runs each, so the times are those of a loaded
+machine. The whole CI run took 1562 s on 8 cores, and the main configuration 1531 s.
+
+| Configuration | Bench | Runs | Longest run (s) | Sum of runs (s) |
+|---|---|---|---|---|
+| kustun | codes | 3 | 255 | 689 |
+| kustun | function | 3 | 225 | 626 |
+| kustun | parasitics | 1 | 0 | 0 |
+| kustun | reference | 3 | 296 | 528 |
+| kustun | startup | 3 | 335 | 894 |
+| kustun | trim | 17 | 592 | 7183 |
+| kustun_core | core_route | 3 | 43 | 86 |
+| kustun_crossings | startup | 2 | 574 | 1147 |
+| kustun_follower | follower_ct | 6 | 25 | 55 |
+| kustun_pair | pair_conductance | 3 | 21 | 33 |
+| kustun_varactor | varactor_cv | 3 | 39 | 78 |
 
 ## 3 Use
 
@@ -137,7 +168,9 @@ specification's limits. `make` builds a Python venv with NumPy and pytest from P
 `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failure stands in
 signoff/pending, which lists what is not met or not built yet, with its reason.
 
-The tester procedure is `kustun.tester.trim`. It reads REP - DET for a code, searches the codes in five
+The tester procedure is `kustun.tester.trim`. Its target reading is 0.3635 V, from a detector gain of
+0.717 and a coil drop of 5.0 mV that were derived from the tt read of code 7 in the clean-clone CI run
+started at 07:03 UTC on 2026-12-25, the run before the one in section 2. It reads REP - DET for a code, searches the codes in five
 reads and picks the code whose reading is nearest the target. The trim bench (benches/trim.py) runs it on
 transistors and confirms the chosen code.
 
