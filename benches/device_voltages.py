@@ -19,6 +19,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from kustun.netlist import logical_lines  # noqa: E402
+
 NODES_FILE = "function_nodes.inc"
 DEVICES_FILE = "function_devices.inc"
 
@@ -30,17 +33,6 @@ MOS = ("sg13_hv_nmos", "sg13_hv_pmos")
 TOP = {"VDD": "vdd", "VDDD": "vddd", "VSS": "0", "VCNT1": "vcnt1", "TRIM0": "trim0", "TRIM1": "trim1",
        "TRIM2": "trim2", "TRIM3": "trim3", "EN": "en", "OUTP": "outp", "OUTN": "outn", "DET": "det",
        "REP": "rep"}
-
-
-def logical_lines(text):
-    """Lines with '+' continuations joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
 
 
 def subckt(name):

@@ -2,9 +2,11 @@
 # parasitics.py    extracted wiring capacitance on the tank nodes
 # ------------------------------------------------------------------------------
 import os
-import re
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from kustun.netlist import capacitors, subcircuits, wiring  # noqa: E402
 
 # The extracted netlist of each drawn block holds its devices and, as plain
 # capacitors, the wiring capacitance that the extraction found between its
@@ -15,49 +17,6 @@ from pathlib import Path
 EXTRACTED = ("kustun_pair", "kustun_follower")
 TOP = Path(__file__).resolve().parent.parent / "spice" / "kustun_vco.sp"
 NODES = ("TP", "TN", "CT")
-VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnum]?)$", re.I)
-SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-
-
-def subcircuits(text):
-    """Body lines of every subcircuit, by lower-case name, with + continuations joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    found, name, ports, body = {}, None, None, []
-    for line in lines:
-        words = line.split()
-        if not words:
-            continue
-        head = words[0].lower()
-        if head == ".subckt":
-            name, ports, body = words[1].lower(), [word.upper() for word in words[2:]], []
-        elif head == ".ends" and name:
-            found[name] = (ports, body)
-            name = None
-        elif name:
-            body.append(words)
-    return found
-
-
-def farads(word):
-    match = VALUE.match(word.split("=")[-1])
-    if not match:
-        raise SystemExit(f"capacitor value {word!r} is not a number")
-    return float(match.group(1)) * SCALE[match.group(2).lower()]
-
-
-def wiring(body, nodes=NODES):
-    """Capacitance on each of the nodes from the capacitor lines of one subcircuit."""
-    found = dict.fromkeys(NODES, 0.0)
-    for name, first, second, value, *_ in (words for words in body if words[0][0] in "cC"):
-        for node in {first.upper(), second.upper()} & set(nodes):
-            found[node] += farads(value)
-    return found
-
 
 cells = subcircuits(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
 extracted = dict.fromkeys(NODES, 0.0)
@@ -65,7 +24,7 @@ for cell in EXTRACTED:
     if cell not in cells:
         sys.exit(f"{cell} is not in {os.environ['SIGNOFF_NETLIST']}")
     ports, body = cells[cell]
-    if not any(words[0][0] in "cC" for words in body):
+    if not capacitors(body):
         sys.exit(f"{cell} carries no wiring capacitance: it is not an extracted netlist")
     for node, value in wiring(body, set(NODES) & set(ports)).items():
         extracted[node] += value
@@ -74,7 +33,7 @@ top = subcircuits(TOP.read_text()).get("kustun_vco")
 if top is None:
     sys.exit(f"{TOP} has no kustun_vco subcircuit")
 # TP, TN and CT are the top cell's inner nets
-estimated = wiring(top[1])
+estimated = wiring(top[1], NODES)
 if not estimated["TP"] or not estimated["TN"]:
     sys.exit(f"{TOP} has no estimated load on TP or TN")
 
