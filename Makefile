@@ -7,7 +7,7 @@ export PATH     := $(CURDIR)/build/venv/bin:$(PATH)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build layout rules generated typical test signoff check pending clean sweep-vcnt2 sweep-band sweep-drift
+.PHONY: all build layout model rules generated typical test signoff check pending clean sweep-vcnt2 sweep-band sweep-drift records plots
 
 # ---- default: the whole VCO at typical
 all: typical
@@ -30,6 +30,13 @@ build/gds/%.gds: layout/%.py $(wildcard spice/*.py)
 	@mkdir -p build/gds
 	$(KLAYOUT) -rd output=$@ -r $<
 
+# ---- Verilog-A model, compiled for ngspice
+model: build/model/kustun_vco.osdi
+
+build/model/kustun_vco.osdi: model/kustun_vco.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
 # ---- own measurement of two layout rules, beside the kit's deck
 rules: layout
 	$${PYTHON_EXE:-/opt/eda/bin/python3} layout/own_rules.py $(DRAWN:%=build/gds/%.gds)
@@ -50,7 +57,7 @@ test: build
 # core each; each prints its log once the main run has ended.
 BLOCKS := $(filter-out signoff/kustun.toml,$(CONFIGS))
 
-signoff: build layout generated
+signoff: build layout model generated
 	@mkdir -p build/logs; status=0; pids=""; \
 	for config in $(BLOCKS); do \
 	    name=$$(basename $$config .toml); \
@@ -85,7 +92,7 @@ sweep-vcnt2: build
 	python benches/sweeps/vcnt2_sweep.py --corner ff_hot --start 1.9 --stop 2.6 --step 0.05
 
 # The trimmed code comes from the trim bench at tt (trim_code).
-BAND_CODE ?= 6
+BAND_CODE ?= 7
 sweep-band: build
 	python benches/sweeps/band_edges.py --corner tt --code $(BAND_CODE)
 	python benches/sweeps/band_edges.py --corner ss_cold --code $(BAND_CODE) --vdd 3.0 --temp -40
@@ -94,3 +101,15 @@ sweep-band: build
 DRIFT_CODE ?= 8
 sweep-drift: build
 	python benches/sweeps/drift_sweep.py --code $(DRIFT_CODE)
+
+# The model's tuning curves at every code and corner, and its phase-noise
+# estimate against offset at tt, into build/records.
+records: build model
+	python benches/sweeps/model_records.py
+
+# Datasheet plots from a finished sign-off run (RUN, a project root) and the
+# records; matplotlib is needed here only.
+RUN ?= $(CURDIR)
+plots: build
+	python -m pip install --quiet --disable-pip-version-check matplotlib
+	python doc/figures/plot_datasheet.py $(RUN) build/records

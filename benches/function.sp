@@ -54,6 +54,8 @@ let out  = v(outp) - v(outn)
 wrdata function.txt tank out
 let supply = -1000 * (v(vdd_src) * i(vsup) + v(vddd_src) * i(vsupd))
 meas tran power_mw avg supply from=121n to=151n
+let standby = -1000 * i(vsup)
+meas tran standby_ma avg standby from=0.2n to=0.9n
 .endc
 .include benches/function_devices.inc
 .end

@@ -14,6 +14,7 @@ ENABLE = 1.05e-9
 folder = Path(os.environ["SIGNOFF_DIR"])
 for label in ("low", "high"):
     record = waveform.read_wrdata(folder / f"startup_{label}.txt")
-    start = measure.startup_time(record.time, record["tank"], enable=ENABLE)
+    # startup.sp steps at most 8 ps
+    start = measure.startup_time(record.time, record["tank"], enable=ENABLE, max_step=8e-12)
     print(f"t90_{label}_ns = {start.time * 1e9:.2f}")
     print(f"final_{label}_v = {start.final:.4f}")

@@ -11,20 +11,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import vco_deck  # noqa: E402
 from kustun import leeson, spice, tester, waveform  # noqa: E402
+from kustun.tester import SETTINGS, TARGET_AMPLITUDE, TARGET_READING  # noqa: E402
 from kustun.errors import SimulationError  # noqa: E402
 
 # ---- tester settings
-# The reading target is eta x A/2 for A = 1.0 V, plus the DC drop of one
-# coil half (1.53 ohm at half the core current), which the replica on CT
-# sees and the tank followers do not. Both are the whole VCO's own, from the
-# tt read of code 7 in the clean-clone CI run started at 07:03 UTC on
-# 2026-12-25 (A = 1.0035 V, REP - DET = 0.36496 V, core current 6.58 mA):
-# eta 0.717 and 5.0 mV. The detector driven by pure sines on a DC centre tap
-# gives 0.678, and the tester must use the figure of the part as it runs.
-TARGET_AMPLITUDE = 1.0
-ETA_NOMINAL = 0.717
-COIL_DROP = 0.0050
-TARGET_READING = ETA_NOMINAL * TARGET_AMPLITUDE / 2 + COIL_DROP
 TESTER = vco_deck.Condition(3.3, 1.2, 27.0)
 MID_CODE = 8
 
@@ -41,14 +31,17 @@ corner = vco_deck.corner_condition()
 reads = {}
 
 
-def read(code):
+# Each code is simulated from its own settled DC point, which stands for a
+# wait of at least CODE_WAIT. It is read over the 10 ns up to 150 ns after
+# EN, sooner than ENABLE_WAIT.
+def read(code, settings=SETTINGS):
     run = vco_deck.transient(folder, f"read{len(reads)}_code{code:02d}", code, TESTER.vdd - 1.0, TESTER,
                              stop=vco_deck.READ_STOP, step=vco_deck.COARSE_STEP)
     reads[code] = run
     return run.reading
 
 
-result = tester.trim(read, TARGET_READING)
+result = tester.trim(read, TARGET_READING, SETTINGS)
 chosen = result.code
 neighbour = [code for code, _ in result.sequence[-2:] if code != chosen]
 neighbour = neighbour[0] if neighbour else result.sequence[-1][0]

@@ -159,7 +159,7 @@ def transient(folder, name, code, vcnt1, condition, stop=TANK_STOP, step=FINE_ST
     check_condition(result, condition)
     record = waveform.read_wrdata(run_folder / "tank.txt")
     try:
-        cycles = measure.analyse_cycles(record.time, record["tank"], start=stop - WINDOW)
+        cycles = measure.analyse_cycles(record.time, record["tank"], start=stop - WINDOW, max_step=step)
     except NoOscillation as error:
         # A dead tank is a result, not a crash: its amplitude is what is
         # left in the window, and it has no frequency or harmonics.
@@ -240,10 +240,13 @@ def open_pair(netlist):
     return netlist[:head.start()] + head.group(1) + " GATE" + body + netlist[end:]
 
 
-def open_vco():
+def open_vco(split=True):
+    """kustun_vco with TP, TN and CT as ports, and the split pair's GATE on CT where split."""
     text = (ROOT / "spice" / "kustun_vco.sp").read_text()
     text, heads = VCO_HEAD.subn(lambda match: match.group(1) + " TP TN CT", text, count=1)
-    text, pairs = VCO_PAIR.subn(lambda match: match.group(1) + " CT" + match.group(2), text, count=1)
+    pairs = 1
+    if split:
+        text, pairs = VCO_PAIR.subn(lambda match: match.group(1) + " CT" + match.group(2), text, count=1)
     if heads != 1 or pairs != 1:
         raise SimulationError("kustun_vco has no xpair TP TN VSS kustun_pair instance to open")
     return text
@@ -254,21 +257,19 @@ NOISE_FROM = 1.5e9
 NOISE_TO = 3.5e9
 
 
-def open_loop(folder, name, code, vcnt1, condition):
-    """Rp and QL from the open-loop impedance, and the noise densities at the tank and at CT."""
-    run_folder = Path(folder) / name
-    run_folder.mkdir(parents=True, exist_ok=True)
-    netlist = run_folder / "cells_open.spice"
-    netlist.write_text(open_pair(Path(os.environ["SIGNOFF_NETLIST"]).read_text()))
-    (run_folder / "kustun_vco_open.sp").write_text(open_vco())
-
+def tank_stimulus(run_folder, code, vcnt1, condition, split):
+    """The VCO with its tank ports out, EN held high and a differential AC current drive."""
+    (run_folder / "kustun_vco_open.sp").write_text(open_vco(split))
     body = overrides(condition) + stimulus(code, vcnt1)
     body = body.replace(f"'{ROOT}/spice/kustun_vco.sp'", f"'{run_folder / 'kustun_vco_open.sp'}'")
     body = body.replace("en outp outn det rep  kustun_vco", "en outp outn det rep  tp tn ct  kustun_vco")
     body = body.replace("pwl(0 0 1n 0 1.1n {vddd})", "{vddd}")
     body = re.sub(r"(?m)^\.ic .*$", "", body)
-    body += f"""
-iac  tn  tp  dc 0  ac 1
+    return body + "\niac  tn  tp  dc 0  ac 1\n"
+
+
+# Operating point and differential impedance, the start of both tank runs
+TANK_IMPEDANCE = f"""
 .control
 set num_threads=1
 set wr_vecnames
@@ -276,10 +277,40 @@ set wr_singlescale
 op
 let run_vdd = v(vdd_src)
 print run_vdd
+let open_vcm = 0.5 * (v(tp) + v(tn))
+print open_vcm
+let open_vcnt2 = v(xvco.vcnt2)
+print open_vcnt2
 ac lin {NOISE_POINTS} {NOISE_FROM:g} {NOISE_TO:g}
 let zdiff = v(tp) - v(tn)
 wrdata impedance.txt zdiff
-noise v(tp, tn) iac lin {NOISE_POINTS} {NOISE_FROM:g} {NOISE_TO:g}
+"""
+
+
+def closed_loop(folder, name, code, vcnt1, condition):
+    """Differential impedance of the whole tank with its pair cross-coupled, at the balanced DC point.
+
+    Returns the impedance record and the run's figures (open_vcm, open_vcnt2).
+    The pair's gm makes the tank's conductance negative, while its
+    capacitances, transcapacitances included, stay as they are in the VCO.
+    """
+    run_folder = Path(folder) / name
+    run_folder.mkdir(parents=True, exist_ok=True)
+    body = tank_stimulus(run_folder, code, vcnt1, condition, split=False) + TANK_IMPEDANCE + ".endc\n"
+    result = spice.simulate(run_folder, name, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                            body, TIME_LIMIT, outputs=("impedance.txt",))
+    check_condition(result, condition)
+    return waveform.read_wrdata(run_folder / "impedance.txt"), result.figures
+
+
+def open_loop(folder, name, code, vcnt1, condition):
+    """Rp and QL from the open-loop impedance, and the noise densities at the tank and at CT."""
+    run_folder = Path(folder) / name
+    run_folder.mkdir(parents=True, exist_ok=True)
+    netlist = run_folder / "cells_open.spice"
+    netlist.write_text(open_pair(Path(os.environ["SIGNOFF_NETLIST"]).read_text()))
+    body = tank_stimulus(run_folder, code, vcnt1, condition, split=True) + TANK_IMPEDANCE
+    body += f"""noise v(tp, tn) iac lin {NOISE_POINTS} {NOISE_FROM:g} {NOISE_TO:g}
 setplot noise1
 wrdata tank_noise.txt onoise_spectrum
 noise v(ct) iac lin 1 1meg 1meg

@@ -494,3 +494,64 @@ another run is named.
      - Strips fed at four heights through stacks to TopMetal2 bars. The straps are 2.4% of the tank's loss,
        the core's route about 3.5% (DC estimate).
      - tank-strap note, core route row
+
+9 Findings on the model, the tester procedure and the datasheet
+================================================================
+
+W9 to W11 belong to the work that adds the model, finishes the tester procedure and writes the datasheet,
+and M1 and M2 were met while the model was made. Their fixes and the runs that cover them are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 12 28 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix and status
+     - Covered by
+   * - W9
+     - Every read of the trim bench starts from its code's DC point, so the DAC's settling through its
+       300 pF filter after a code write was never simulated. At 300 ns only about half of a step has
+       arrived.
+     - unstated wait
+     - Code-step bench on transistors: the largest carry and the full scale, both ways, with EN high and
+       low, at every corner. The slowest step (0000 to 1111, EN high) comes within a quarter of the
+       smallest step in 2.02 / 2.30 / 1.75 us at tt / ss_cold / ff_hot. The tester waits 5 us, and the
+       code_settle row holds the figure to 4 us.
+     - code_step bench, code_settle row, planted fault dac_filter_wait
+   * - W10
+     - analyse_cycles gave an amplitude for a growing envelope and for a record with a 4 ns gap (1.144 V at
+       2.135 GHz for a 1.000 V, 2.440 GHz tone), an out-of-range trim was judged by no row, and readings
+       reversed off the search's path passed.
+     - wrong figure without error
+     - The measurement fails on an envelope whose fitted trend across the window exceeds 2% and on a time
+       step over the record's step limit. The trim_in_range rows judge the range flag at every corner and
+       sample. The datasheet states what a five-read search cannot see.
+     - tests of kustun.measure and kustun.tester, trim_in_range rows
+   * - W11
+     - With EN low the macro still draws current from VDD, and the level shifters' devices see the full
+       supply at ff_hot (R8). Neither had a row or a statement.
+     - unstated
+     - standby_current is printed at every corner (2.66 mA at tt in the run of the function bench while
+       this was written, almost all of it in the DAC). The datasheet states it, the rating exception and
+       the power-up wait of W7, each with its reason.
+     - function bench, standby_current row, datasheet
+   * - M1
+     - The model's first cut read 2.2 to 2.3% high across Vcnt1 at tt. Its fixed capacitance came from the
+       open-loop tank with the pair split, which drops the drain charge that each device's gate moves,
+       about 114 fF of the differential tank.
+     - fails model_agreement
+     - The fixed capacitance is taken from the tank with its pair cross-coupled and only the loss from the
+       split one. The error is 0.41 to 0.80% at tt, within the 1% limit and short of the 0.5% aimed at
+       (model note, residual error).
+     - model bench, model_agreement row
+   * - M2
+     - The model's loss was one conductance taken at mid Vcnt1, while the bank's series resistance carries
+       most of the tank's loss besides the coil and falls with Vcnt1, so the model's amplitude was flatter
+       than the transistors' across Vcnt1.
+     - model figure off
+     - The bank's series resistance is fitted from its AC run and put in the model. The amplitude follows
+       the transistors within 4% and the Leeson estimate within 0.2 dB at tt.
+     - model bench, amplitude and estimate beside the transistors'

@@ -15,6 +15,11 @@ differential peak tone therefore swings 2.0 V peak-to-peak between the tank
 nodes.  Each cycle's extremes are taken from the source samples and refined
 by a parabola, because the raw samples of a record with 50 points a cycle
 read its peaks low by up to 0.2%.
+
+A figure is refused when the envelope is still moving across the kept
+cycles, or when the record steps further than its transient's step limit
+anywhere in the window.  The straight line that bridges a gap would
+otherwise be measured as part of a cycle.
 """
 
 from dataclasses import dataclass
@@ -30,6 +35,17 @@ MIN_AMPLITUDE        = 1e-3    # V, below this the record is not oscillating
 MIN_POINTS_PER_CYCLE = 20      # source samples a cycle needs
 HYSTERESIS           = 0.1     # of the window's half peak-to-peak
 MAX_GRID_POINTS      = 20_000_000
+
+# The benches' windows move by 0.9% at most (the codes bench at ss_cold,
+# code 0, 51 to 81 ns), while an envelope still on its way up moves by
+# several percent, so 2% splits the two with margin on both sides.
+SETTLE_TOLERANCE     = 0.02    # of the mean amplitude, fitted across the kept cycles
+
+# ngspice's steps sit at the step limit almost everywhere, so without that
+# limit a step over twice the window's median step is taken as a gap. A
+# step may exceed a given limit by rounding alone (under 0.01% seen).
+GAP_RATIO            = 2.0     # of the window's median step
+STEP_ROUNDING        = 1e-3    # of the given step limit
 
 
 # ---- Record checks and resampling -------------------------------------------
@@ -162,6 +178,54 @@ class CycleAnalysis:
         """Peak-to-peak spread of the cycle amplitudes over their mean."""
         return float(np.ptp(self.cycle_amplitudes) / self.amplitude)
 
+    @property
+    def amplitude_trend(self):
+        """Change of the cycle amplitudes across the kept cycles over their mean.
+
+        It is the least-squares line of the cycle amplitudes against their
+        cycle centres, taken from the first centre to the last.  It is
+        positive for a growing envelope and negative for a dying one.
+        """
+        return amplitude_trend(self.crossings, self.cycle_amplitudes)
+
+
+def amplitude_trend(crossings, cycle_amplitudes):
+    """Fitted change of the cycle amplitudes from the first cycle centre to the last, over their mean."""
+    centres = 0.5 * (crossings[:-1] + crossings[1:])
+    if centres.size < 2:
+        return 0.0
+    slope = np.polyfit(centres - centres[0], cycle_amplitudes, 1)[0]
+    return float(slope * (centres[-1] - centres[0]) / np.mean(cycle_amplitudes))
+
+
+def check_steps(time, start, stop, max_step=None):
+    """Raise MeasurementError on a step of the window longer than the step limit.
+
+    Every step with an end inside start to stop counts.  max_step is the
+    transient's own step limit in seconds.  Without it a step longer than
+    GAP_RATIO times the window's median step is a gap.
+    """
+    first = max(int(np.searchsorted(time, start, side="right")) - 1, 0)
+    last = min(int(np.searchsorted(time, stop, side="left")), time.size - 1)
+    steps = np.diff(time[first:last + 1])
+    if steps.size == 0:
+        raise MeasurementError(f"no samples between {start:.6g} s and {stop:.6g} s")
+    if max_step is None:
+        median = float(np.median(steps))
+        limit = GAP_RATIO * median
+        source = f"{GAP_RATIO:g} times the window's median step of {median:.6g} s"
+    else:
+        if not max_step > 0:
+            raise MeasurementError(f"step limit {max_step!r} is not positive")
+        limit = float(max_step) * (1 + STEP_ROUNDING)
+        source = f"the step limit of {max_step:.6g} s"
+    index = int(np.argmax(steps))
+    if steps[index] > limit:
+        raise MeasurementError(
+            f"record has a gap: step of {steps[index]:.6g} s after {time[first + index]:.6g} s "
+            f"exceeds {source}"
+        )
+
 
 def _default_step(time, start, stop):
     inside = (time >= start) & (time <= stop)
@@ -212,6 +276,7 @@ def _find_cycles(grid, samples, cycles, min_amplitude):
 
 
 def analyse_cycles(time, value, *, cycles=None, start=None, stop=None, step=None,
+                   max_step=None, settle_tolerance=SETTLE_TOLERANCE,
                    min_cycles=MIN_CYCLES, min_amplitude=MIN_AMPLITUDE):
     """Frequency and differential peak amplitude over whole cycles.
 
@@ -221,14 +286,23 @@ def analyse_cycles(time, value, *, cycles=None, start=None, stop=None, step=None
     window.  The frequency is the number of kept cycles over the time from
     the first to the last kept crossing.
 
+    max_step is the step limit of the transient that wrote the record (the
+    .tran max step, seconds), and every caller that knows it must give it.
+    Without it a step longer than GAP_RATIO times the window's median step
+    counts as a gap.  settle_tolerance bounds the amplitude_trend of the
+    kept cycles in either direction, and None turns the check off for a
+    record whose envelope is meant to move.
+
     Raises NoOscillation, a MeasurementError, on a record with no
     oscillation (half peak-to-peak below min_amplitude or fewer than two
-    rising crossings), and MeasurementError on a garbled record, fewer than
-    min_cycles whole cycles, or fewer than MIN_POINTS_PER_CYCLE source
-    samples a cycle.
+    rising crossings), and MeasurementError on a garbled record, a gap in
+    the window, fewer than min_cycles whole cycles, fewer than
+    MIN_POINTS_PER_CYCLE source samples a cycle, or an envelope that grows
+    or dies by more than settle_tolerance across the kept cycles.
     """
     time, value = clean_record(time, value)
     start, stop = _window(time, start, stop)
+    check_steps(time, start, stop, max_step)
     step = _default_step(time, start, stop) if step is None else float(step)
     if not step > 0:
         raise MeasurementError(f"grid step {step!r} is not positive")
@@ -251,6 +325,16 @@ def analyse_cycles(time, value, *, cycles=None, start=None, stop=None, step=None
     amplitude = float(np.mean(cycle_amplitudes))
     if amplitude < min_amplitude:
         raise NoOscillation(f"no oscillation: amplitude {amplitude:.3g} below {min_amplitude:.3g}")
+
+    # Settling
+    if settle_tolerance is not None:
+        trend = amplitude_trend(crossings, cycle_amplitudes)
+        if abs(trend) > settle_tolerance:
+            direction = "grows" if trend > 0 else "dies"
+            raise MeasurementError(
+                f"amplitude not settled: envelope {direction} by {100 * abs(trend):.2f}% across "
+                f"{count} cycles, {100 * settle_tolerance:g}% allowed"
+            )
 
     frequency = count / float(crossings[-1] - crossings[0])
     return CycleAnalysis(frequency, amplitude, offset, crossings, cycle_amplitudes, time, value)
@@ -319,20 +403,24 @@ class Startup:
 
 
 def startup_time(time, value, *, enable=0.0, level=0.9, final_cycles=10, step=None,
-                 settle_tolerance=0.05, min_amplitude=MIN_AMPLITUDE):
+                 max_step=None, settle_tolerance=0.05, min_amplitude=MIN_AMPLITUDE):
     """Time from enable until the envelope reaches level x final amplitude for good.
 
     The envelope is the half peak-to-peak of every whole cycle after enable,
     placed at the cycle's centre and interpolated linearly between centres.
-    final is its mean over the last final_cycles cycles.
+    final is its mean over the last final_cycles cycles.  The envelope grows
+    on purpose here, so the trend check of analyse_cycles is off, and
+    settle_tolerance applies to the last cycles alone.  max_step is passed
+    to analyse_cycles.
 
     Raises MeasurementError when the last cycles spread by more than
     settle_tolerance of final (the record ends before the amplitude
     settles), when the envelope is already above the level in the first
     whole cycle, or on any error of analyse_cycles.
     """
-    analysis = analyse_cycles(time, value, start=enable, step=step,
-                              min_cycles=final_cycles + 1, min_amplitude=min_amplitude)
+    analysis = analyse_cycles(time, value, start=enable, step=step, max_step=max_step,
+                              settle_tolerance=None, min_cycles=final_cycles + 1,
+                              min_amplitude=min_amplitude)
     envelope = analysis.cycle_amplitudes
     centres = 0.5 * (analysis.crossings[:-1] + analysis.crossings[1:])
 

@@ -40,16 +40,23 @@ def osdi_paths(pdk_root=None):
     return [folder / f"{name}.osdi" for name in OSDI_MODELS]
 
 
-def write_spiceinit(folder, pdk_root=None):
-    """Write the .spiceinit that ngspice reads from its working folder."""
+def write_spiceinit(folder, pdk_root=None, osdi=()):
+    """Write the .spiceinit that ngspice reads from its working folder.
+
+    osdi names compiled models to load after the kit's own.
+    """
     lines = ["set num_threads=1"]
     lines += [f"osdi '{path}'" for path in osdi_paths(pdk_root)]
+    for path in osdi:
+        if not Path(path).is_file():
+            raise SimulationError(f"compiled model {path} not found")
+        lines.append(f"osdi '{Path(path).resolve()}'")
     path = Path(folder) / ".spiceinit"
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
-def write_deck(folder, name, header, netlist, body, title=None, pdk_root=None):
+def write_deck(folder, name, header, netlist, body, title=None, pdk_root=None, osdi=()):
     """Write folder/name.sp and the .spiceinit beside it, and return the deck's path.
 
     header and netlist are files to include (the corner header and the
@@ -71,7 +78,7 @@ def write_deck(folder, name, header, netlist, body, title=None, pdk_root=None):
     ]
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
-    write_spiceinit(folder, pdk_root)
+    write_spiceinit(folder, pdk_root, osdi)
     return deck
 
 
@@ -154,7 +161,7 @@ def run(deck, timeout, outputs=(), executable="ngspice"):
     return SimulationResult(deck, log, text, parse_figures(text))
 
 
-def simulate(folder, name, header, netlist, body, timeout, outputs=(), title=None):
+def simulate(folder, name, header, netlist, body, timeout, outputs=(), title=None, osdi=()):
     """Write a deck and run it; see write_deck and run."""
-    deck = write_deck(folder, name, header, netlist, body, title=title)
+    deck = write_deck(folder, name, header, netlist, body, title=title, osdi=osdi)
     return run(deck, timeout, outputs)

@@ -77,6 +77,70 @@ def test_ripple_at_zero_gives_no_extra_cycle():
     np.testing.assert_allclose(crossings, [1.0, 2.0], atol=2e-3)
 
 
+# ---- Settling ---------------------------------------------------------------
+
+@pytest.mark.parametrize("change, direction", [(+0.20, "grows"), (-0.20, "dies")])
+def test_moving_envelope_fails(change, direction):
+    # 1.0 V moving linearly by 20% over the record
+    time = uneven_time(60 * PERIOD, PERIOD / 50)
+    envelope = 1.0 + change * time / time[-1]
+    with pytest.raises(MeasurementError, match=f"not settled: envelope {direction} by"):
+        analyse_cycles(time, envelope * np.sin(2 * np.pi * FREQUENCY * time))
+
+
+def test_slow_envelope_is_measured():
+    # A rise of 1% over 60 cycles moves the 50 kept cycles by 1% x 49/60,
+    # since their centres span 49 periods
+    time = uneven_time(60 * PERIOD, PERIOD / 50)
+    envelope = 1.0 + 0.01 * time / (60 * PERIOD)
+    analysis = analyse_cycles(time, envelope * np.sin(2 * np.pi * FREQUENCY * time), cycles=50)
+    centre = 0.5 * (analysis.crossings[0] + analysis.crossings[-1])
+
+    assert analysis.amplitude == pytest.approx(1.0 + 0.01 * centre / (60 * PERIOD), rel=1e-4)
+    assert analysis.amplitude_trend == pytest.approx(0.01 * 49 / 60 / analysis.amplitude, rel=1e-3)
+
+
+def test_settle_check_can_be_turned_off():
+    time = uneven_time(60 * PERIOD, PERIOD / 50)
+    envelope = 1.0 + 0.20 * time / time[-1]
+    analysis = analyse_cycles(time, envelope * np.sin(2 * np.pi * FREQUENCY * time),
+                              settle_tolerance=None)
+    assert analysis.amplitude_trend == pytest.approx(0.2 * 58 / 60 / 1.1, rel=0.02)
+
+
+# ---- Step limit -------------------------------------------------------------
+
+TONE = 2.440e9
+
+
+def tone_at_4ps(gap=None):
+    """1.000 V tone at 2.440 GHz on exact 4 ps steps, with the samples of gap (start, stop) removed."""
+    time = np.arange(15000) * 4e-12
+    if gap is not None:
+        time = time[(time <= gap[0]) | (time >= gap[1])]
+    return time, 1.000 * np.sin(2 * np.pi * TONE * time)
+
+
+def test_tone_on_its_step_limit():
+    analysis = analyse_cycles(*tone_at_4ps(), max_step=4e-12)
+    assert analysis.frequency == pytest.approx(2.440e9, rel=1e-4)
+    assert analysis.amplitude == pytest.approx(1.000, rel=1e-3)
+    assert abs(analysis.amplitude_trend) < 1e-4
+
+
+@pytest.mark.parametrize("max_step", [4e-12, None])
+def test_gap_fails(max_step):
+    time, value = tone_at_4ps(gap=(30e-9, 34e-9))
+    with pytest.raises(MeasurementError, match="gap: step of 4e-09 s after 3e-08 s"):
+        analyse_cycles(time, value, max_step=max_step)
+
+
+def test_gap_before_the_window_is_left_out():
+    time, value = tone_at_4ps(gap=(10e-9, 14e-9))
+    analysis = analyse_cycles(time, value, start=20e-9, max_step=4e-12)
+    assert analysis.frequency == pytest.approx(2.440e9, rel=1e-4)
+
+
 # ---- Failures ---------------------------------------------------------------
 
 def test_too_few_cycles_fails():

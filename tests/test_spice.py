@@ -64,6 +64,20 @@ def test_deck_and_spiceinit(tmp_path, monkeypatch):
                         for name in OSDI_MODELS]
 
 
+def test_spiceinit_loads_own_models_last(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/kit")
+    header, netlist = write_includes(tmp_path)
+    model = tmp_path / "kustun_vco.osdi"
+    model.write_bytes(b"")
+    deck = write_deck(tmp_path / "run", "model", header, netlist, ".op", osdi=[model])
+    init = (deck.parent / ".spiceinit").read_text().splitlines()
+    assert init[-1] == f"osdi '{model.resolve()}'"
+    assert len(init) == 2 + len(OSDI_MODELS)
+
+    with pytest.raises(SimulationError, match="compiled model"):
+        write_deck(tmp_path / "run", "model", header, netlist, ".op", osdi=[tmp_path / "absent.osdi"])
+
+
 def test_deck_needs_its_includes(tmp_path):
     header, _ = write_includes(tmp_path)
     with pytest.raises(SimulationError, match="not found"):

@@ -76,9 +76,11 @@ def point(corner, vcnt2, folder):
     result = spice.simulate(run_folder, "sweep", header(corner, run_folder), cells(run_folder), body(vcnt2), 900,
                             outputs=("tank.txt",))
     record = waveform.read_wrdata(run_folder / "tank.txt")
+    # Below the start threshold the tank is dead, which is a result; an
+    # unsettled or gapped record is not, and stops the sweep.
     try:
         amplitude = measure.analyse_cycles(record.time, record["tank"], start=91e-9).amplitude
-    except measure.MeasurementError:
+    except measure.NoOscillation:
         amplitude = 0.0
     return vcnt2, amplitude, result["vcm"], -result["current"]
 
