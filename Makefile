@@ -54,8 +54,12 @@ test: build
 	python -m pytest -q tests
 
 # The block configurations are short, so they run beside the main one on a
-# core each; each prints its log once the main run has ended.
-BLOCKS := $(filter-out signoff/kustun.toml,$(CONFIGS))
+# core each; each prints its log once the main run has ended. The main run
+# keeps twice as many runs going as there are cores, because a trim run
+# spends most of its time on one read after another, so that the last of
+# its 17 runs do not start once the rest of the machine is idle.
+BLOCKS    := $(filter-out signoff/kustun.toml,$(CONFIGS))
+MAIN_JOBS ?= $(shell echo $$(( 2 * $$(nproc) )))
 
 signoff: build layout model generated
 	@mkdir -p build/logs; status=0; pids=""; \
@@ -65,8 +69,8 @@ signoff: build layout model generated
 	      echo "wall time $$(( $$(date +%s) - start )) s" >> build/logs/$$name.log; exit $$code ) & \
 	    pids="$$pids $$!"; \
 	done; \
-	start=$$(date +%s); echo "==== signoff run signoff/kustun.toml"; \
-	signoff run signoff/kustun.toml || status=1; \
+	start=$$(date +%s); echo "==== signoff run -j $(MAIN_JOBS) signoff/kustun.toml"; \
+	signoff run -j $(MAIN_JOBS) signoff/kustun.toml || status=1; \
 	echo "wall time $$(( $$(date +%s) - start )) s"; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(BLOCKS); do \

@@ -27,9 +27,9 @@ ALONE = sys.argv[1:] == ["--alone"]
 if sys.argv[1:] and not ALONE:
     raise SystemExit(f"usage: model.py [--alone], not {' '.join(sys.argv[1:])}")
 
-# Both the model and the transistors are measured over 31 to 61 ns from EN.
-# At tt the transistors' frequency there is within 0.01% of its value at
-# 111 ns.
+# Both the model and the transistors start from a 50 mV imbalance and are
+# measured over 31 to 61 ns from EN. At tt the transistors' frequency there
+# is within 0.01% of its value at 111 ns.
 STOP = 61e-9
 
 folder = Path(os.environ["SIGNOFF_DIR"])
@@ -192,7 +192,7 @@ nvco    tp tn vcnt1 vcnt2 amp pn  kustun
 rpn     pn   0  1meg
 ramp    amp  0  1meg
 .model kustun kustun_vco {model_fit.model_card(parameters)}
-.ic v(tp)=0.0005 v(tn)=-0.0005
+.ic v(tp)=0.025 v(tn)=-0.025
 .control
 set num_threads=1
 set wr_vecnames

@@ -33,12 +33,14 @@ reads = {}
 
 # Each code is simulated from its own settled DC point, which stands for a
 # wait of at least CODE_WAIT. It is read over the 10 ns up to 150 ns after
-# EN, sooner than ENABLE_WAIT.
+# EN, sooner than ENABLE_WAIT. A second read of a code (the fifth read
+# usually is one) is the same simulation, so its first result is returned.
 def read(code, settings=SETTINGS):
-    run = vco_deck.transient(folder, f"read{len(reads)}_code{code:02d}", code, TESTER.vdd - 1.0, TESTER,
-                             stop=vco_deck.READ_STOP, step=vco_deck.COARSE_STEP)
-    reads[code] = run
-    return run.reading
+    if code not in reads:
+        reads[code] = vco_deck.transient(folder, f"read{len(reads)}_code{code:02d}", code, TESTER.vdd - 1.0,
+                                         TESTER, stop=vco_deck.READ_STOP, step=vco_deck.COARSE_STEP,
+                                         kick=vco_deck.KICK)
+    return reads[code].reading
 
 
 result = tester.trim(read, TARGET_READING, SETTINGS)
@@ -76,8 +78,13 @@ if corner == TESTER:
     confirm[1.0] = reads[chosen]
 
 
+# No row reads the frequency at VDD - 1.0 V, so that point takes the
+# amplitude step, as the tester's read that stands for it at tt does. The
+# Vcnt2 term's slope moves by under 3% with it.
 def confirmation(offset):
-    return lambda: vco_deck.transient(folder, f"confirm_{offset:.1f}", chosen, corner.vdd - offset, corner)
+    step = vco_deck.COARSE_STEP if offset == 1.0 else vco_deck.FINE_STEP
+    return lambda: vco_deck.transient(folder, f"confirm_{offset:.1f}", chosen, corner.vdd - offset, corner,
+                                      step=step)
 
 
 pending = [offset for offset in offsets if offset not in confirm]
@@ -116,6 +123,12 @@ if dead:
 centre = 0.5 * (low.frequency + high.frequency)
 print(f"tuning_pct = {100 * (high.frequency - low.frequency) / centre:.3f}")
 print(f"band_offset_mhz = {(centre - BAND_CENTRE) / 1e6:.2f}")
+
+# The band and junction_supply rows run typical process at other supplies
+# and temperatures, and judge only the figures above, so those runs skip
+# the Leeson estimate.
+if os.environ.get("SIGNOFF_PROCESS") == "tt" and corner != TESTER:
+    sys.exit(0)
 
 
 # ---- Leeson estimate at each confirmation point

@@ -17,15 +17,20 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # ---- timing
 # A read runs 150 ns after EN, as on the tester, because the detector's
-# hold node is still 2.5% short at 100 ns. A run that only measures the tank
-# stops at 110 ns, and a code judged by its amplitude alone at 80 ns, both
-# well past the start-up rows' 90% times (under 30 ns).
+# hold node is still 2.5% short at 100 ns, and starts from the
+# specification's 1 mV imbalance. A run that only measures the settled tank
+# starts from 50 mV, which puts the lowest code at ss_cold within 1% of its
+# final amplitude before 30 ns, so it stops at 60 ns (amplitude) or 80 ns
+# (frequency and harmonics). Start-up itself is judged by the startup bench
+# from 1 mV.
 ENABLE = 1.05e-9
 READ_STOP = 151e-9
-TANK_STOP = 111e-9
-CODE_STOP = 81e-9
+TANK_STOP = 81e-9
+CODE_STOP = 61e-9
 WINDOW = 30e-9
 READ_WINDOW = 10e-9
+KICK = 1e-3
+SETTLED_KICK = 50e-3
 
 # Trapezoidal steps of 4 ps read the frequency 0.03% low and 8 ps 0.13% low,
 # while the amplitude moves by under 0.1%. Runs whose frequency or harmonics
@@ -79,7 +84,7 @@ def overrides(condition):
             f".param vddd = {condition.vddd:g}\n")
 
 
-def stimulus(code, vcnt1):
+def stimulus(code, vcnt1, kick=KICK):
     """Supplies, pins and loads of the VCO, as in benches/function.sp."""
     bits = [(code >> bit) & 1 for bit in range(4)]
     trims = "\n".join(f"vtrim{bit}  t{bit}_src  0  {{vddd*{value}}}\n"
@@ -106,7 +111,7 @@ rdet  det  0  1meg
 crep  rep  0  2p
 rrep  rep  0  1meg
 
-.ic v(xvco.tp)=0.0005 v(xvco.tn)=-0.0005
+.ic v(xvco.tp)={kick / 2:g} v(xvco.tn)={-kick / 2:g}
 """
 
 
@@ -150,9 +155,12 @@ def check_condition(result, condition):
         raise SimulationError(f"{result.log}: ran at {result['run_vdd']} V, not {condition.vdd} V")
 
 
-def transient(folder, name, code, vcnt1, condition, stop=TANK_STOP, step=FINE_STEP):
-    """Run the VCO from enable at one code and Vcnt1, and measure its last 30 ns."""
-    body = overrides(condition) + stimulus(code, vcnt1) + control(stop, step)
+def transient(folder, name, code, vcnt1, condition, stop=TANK_STOP, step=FINE_STEP, kick=SETTLED_KICK):
+    """Run the VCO from enable at one code and Vcnt1, and measure its last 30 ns.
+
+    kick is the differential imbalance of the tank at enable (V).
+    """
+    body = overrides(condition) + stimulus(code, vcnt1, kick) + control(stop, step)
     run_folder = Path(folder) / name
     result = spice.simulate(run_folder, name, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                             body, TIME_LIMIT, outputs=("tank.txt",))

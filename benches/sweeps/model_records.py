@@ -83,7 +83,7 @@ nvco    tp tn vcnt1 vcnt2 amp pn  kustun
 rpn     pn   0  1meg
 ramp    amp  0  1meg
 .model kustun kustun_vco {card}
-.ic v(tp)=0.0005 v(tn)=-0.0005
+.ic v(tp)=0.025 v(tn)=-0.025
 .control
 set num_threads=1
 set wr_vecnames
