@@ -53,8 +53,8 @@ typical: build
 test: build
 	python -m pytest -q tests
 
-# The block configurations are short, so they run beside the main one on a
-# core each; each prints its log once the main run has ended. The main run
+# The block configurations are short, so they run beside the main one on
+# two cores each; each prints its log once the main run has ended. The main run
 # keeps twice as many runs going as there are cores, because a trim run
 # spends most of its time on one read after another, so that the last of
 # its 17 runs do not start once the rest of the machine is idle.
@@ -65,7 +65,7 @@ signoff: build layout model generated
 	@mkdir -p build/logs; status=0; pids=""; \
 	for config in $(BLOCKS); do \
 	    name=$$(basename $$config .toml); \
-	    ( start=$$(date +%s); signoff run -j 1 $$config > build/logs/$$name.log 2>&1; code=$$?; \
+	    ( start=$$(date +%s); signoff run -j 2 $$config > build/logs/$$name.log 2>&1; code=$$?; \
 	      echo "wall time $$(( $$(date +%s) - start )) s" >> build/logs/$$name.log; exit $$code ) & \
 	    pids="$$pids $$!"; \
 	done; \
@@ -74,7 +74,7 @@ signoff: build layout model generated
 	echo "wall time $$(( $$(date +%s) - start )) s"; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(BLOCKS); do \
-	    echo "==== signoff run -j 1 $$config"; cat build/logs/$$(basename $$config .toml).log; \
+	    echo "==== signoff run -j 2 $$config"; cat build/logs/$$(basename $$config .toml).log; \
 	done; \
 	exit $$status
 

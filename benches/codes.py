@@ -16,7 +16,7 @@ vcnt1 = condition.vdd - 1.0
 
 def code_run(code):
     return lambda: vco_deck.transient(folder, f"code{code:02d}", code, vcnt1, condition,
-                                      stop=vco_deck.CODE_STOP, step=vco_deck.COARSE_STEP)
+                                      stop=vco_deck.TANK_STOP, step=vco_deck.AMPLITUDE_STEP)
 
 
 # ---- every code at the corner's own supply and temperature

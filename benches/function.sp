@@ -48,12 +48,12 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(xvco.tp) v(xvco.tn) v(outp) v(outn) v(vdd_src) v(vddd_src) i(vsup) i(vsupd)
-tran 4p 151.001n 0 4p
+tran 4p 101.001n 0 4p
 let tank = v(xvco.tp) - v(xvco.tn)
 let out  = v(outp) - v(outn)
 wrdata function.txt tank out
 let supply = -1000 * (v(vdd_src) * i(vsup) + v(vddd_src) * i(vsupd))
-meas tran power_mw avg supply from=121n to=151n
+meas tran power_mw avg supply from=71n to=101n
 let standby = -1000 * i(vsup)
 meas tran standby_ma avg standby from=0.2n to=0.9n
 .endc

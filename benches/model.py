@@ -27,10 +27,12 @@ ALONE = sys.argv[1:] == ["--alone"]
 if sys.argv[1:] and not ALONE:
     raise SystemExit(f"usage: model.py [--alone], not {' '.join(sys.argv[1:])}")
 
-# Both the model and the transistors start from a 50 mV imbalance and are
+# Both the model and the transistors start from a 50 mV imbalance, take
+# 8 ps steps, whose trapezoidal rule reads both about 0.13% low, and are
 # measured over 31 to 61 ns from EN. At tt the transistors' frequency there
 # is within 0.01% of its value at 111 ns.
 STOP = 61e-9
+STEP = vco_deck.COARSE_STEP
 
 folder = Path(os.environ["SIGNOFF_DIR"])
 header = os.environ["SIGNOFF_HEADER"]
@@ -139,7 +141,8 @@ def closed_run():
 
 
 def transistor_run(offset):
-    return lambda: vco_deck.transient(folder, f"vco_{offset:.2f}", CODE, corner.vdd - offset, corner, stop=STOP)
+    return lambda: vco_deck.transient(folder, f"vco_{offset:.2f}", CODE, corner.vdd - offset, corner, stop=STOP,
+                                      step=STEP)
 
 
 compared = () if ALONE else VCNT1_OFFSETS
@@ -197,7 +200,7 @@ ramp    amp  0  1meg
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-tran {vco_deck.FINE_STEP * 1e12:g}p {(STOP + vco_deck.END_MARGIN) * 1e9:g}n 0 {vco_deck.FINE_STEP * 1e12:g}p
+tran {STEP * 1e12:g}p {(STOP + vco_deck.END_MARGIN) * 1e9:g}n 0 {STEP * 1e12:g}p
 let tank = v(tp) - v(tn)
 wrdata tank.txt tank
 meas tran model_amp avg v(amp) from={window[0]:g}n to={window[1]:g}n
@@ -207,8 +210,7 @@ meas tran model_pn  avg v(pn)  from={window[0]:g}n to={window[1]:g}n
     result = spice.simulate(folder / name, name, header, netlist, body, vco_deck.TIME_LIMIT,
                             outputs=("tank.txt",), osdi=[OSDI])
     record = waveform.read_wrdata(folder / name / "tank.txt")
-    cycles = measure.analyse_cycles(record.time, record["tank"], start=STOP - vco_deck.WINDOW,
-                                    max_step=vco_deck.FINE_STEP)
+    cycles = measure.analyse_cycles(record.time, record["tank"], start=STOP - vco_deck.WINDOW, max_step=STEP)
     return cycles.frequency, cycles.amplitude, result["model_amp"], result["model_pn"]
 
 

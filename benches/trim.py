@@ -37,9 +37,8 @@ reads = {}
 # usually is one) is the same simulation, so its first result is returned.
 def read(code, settings=SETTINGS):
     if code not in reads:
-        reads[code] = vco_deck.transient(folder, f"read{len(reads)}_code{code:02d}", code, TESTER.vdd - 1.0,
-                                         TESTER, stop=vco_deck.READ_STOP, step=vco_deck.COARSE_STEP,
-                                         kick=vco_deck.KICK)
+        reads[code] = vco_deck.transient(folder, f"read_code{code:02d}", code, TESTER.vdd - 1.0, TESTER,
+                                         stop=vco_deck.READ_STOP, step=vco_deck.COARSE_STEP, kick=vco_deck.KICK)
     return reads[code].reading
 
 
@@ -79,8 +78,8 @@ if corner == TESTER:
 
 
 # No row reads the frequency at VDD - 1.0 V, so that point takes the
-# amplitude step, as the tester's read that stands for it at tt does. The
-# Vcnt2 term's slope moves by under 3% with it.
+# detector runs' 8 ps, as the tester's read that stands for it at tt does.
+# The Vcnt2 term's slope moves by under 3% with it.
 def confirmation(offset):
     step = vco_deck.COARSE_STEP if offset == 1.0 else vco_deck.FINE_STEP
     return lambda: vco_deck.transient(folder, f"confirm_{offset:.1f}", chosen, corner.vdd - offset, corner,

@@ -19,14 +19,12 @@ ROOT = Path(__file__).resolve().parent.parent
 # A read runs 150 ns after EN, as on the tester, because the detector's
 # hold node is still 2.5% short at 100 ns, and starts from the
 # specification's 1 mV imbalance. A run that only measures the settled tank
-# starts from 50 mV, which puts the lowest code at ss_cold within 1% of its
-# final amplitude before 30 ns, so it stops at 60 ns (amplitude) or 80 ns
-# (frequency and harmonics). Start-up itself is judged by the startup bench
-# from 1 mV.
+# starts from 50 mV, which puts the lowest code at ss_cold within 0.1% of
+# its final amplitude over 30 to 60 ns, so it stops at 60 ns. Start-up
+# itself is judged by the startup bench from 1 mV.
 ENABLE = 1.05e-9
 READ_STOP = 151e-9
-TANK_STOP = 81e-9
-CODE_STOP = 61e-9
+TANK_STOP = 61e-9
 WINDOW = 30e-9
 READ_WINDOW = 10e-9
 KICK = 1e-3
@@ -34,9 +32,11 @@ SETTLED_KICK = 50e-3
 
 # Trapezoidal steps of 4 ps read the frequency 0.03% low and 8 ps 0.13% low,
 # while the amplitude moves by under 0.1%. Runs whose frequency or harmonics
-# are judged take 4 ps, amplitude and detector runs 8 ps.
+# are judged take 4 ps, detector runs 8 ps, and runs judged on the tank's
+# amplitude alone 12 ps, which reads code 0 at ss_cold 0.04% above 8 ps.
 FINE_STEP = 4e-12
 COARSE_STEP = 8e-12
+AMPLITUDE_STEP = 12e-12
 
 # A run whose stop is a whole number of steps can end on a remainder of
 # 1e-23 s from rounding, which ngspice reports as a timestep too small (seen
