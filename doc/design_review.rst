@@ -498,9 +498,9 @@ another run is named.
 9 Findings on the model, the tester procedure and the datasheet
 ================================================================
 
-W9 to W11 belong to the work that adds the model, finishes the tester procedure and writes the datasheet,
-and M1 and M2 were met while the model was made. Their fixes and the runs that cover them are given in the
-following table.
+W9 to W11 belong to the work that adds the model, finishes the tester procedure and writes the datasheet.
+M1 and M2 were met while the model was made, and C1 when the whole of it first ran in CI. Their fixes and
+the runs that cover them are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -534,9 +534,9 @@ following table.
      - With EN low the macro still draws current from VDD, and the level shifters' devices see the full
        supply at ff_hot (R8). Neither had a row or a statement.
      - unstated
-     - standby_current is printed at every corner (2.66 mA at tt in the run of the function bench while
-       this was written, almost all of it in the DAC). The datasheet states it, the rating exception and
-       the power-up wait of W7, each with its reason.
+     - standby_current is printed at every corner (2.66 / 2.23 / 3.15 mA at tt / ss_cold / ff_hot in the
+       CI run started at 11:48 UTC, almost all of it in the DAC, which keeps running for a fast enable).
+       The datasheet states it, the rating exception and the power-up wait of W7, each with its reason.
      - function bench, standby_current row, datasheet
    * - M1
      - The model's first cut read 2.2 to 2.3% high across Vcnt1 at tt. Its fixed capacitance came from the
@@ -555,3 +555,14 @@ following table.
      - The bank's series resistance is fitted from its AC run and put in the model. The amplitude follows
        the transistors within 4% and the Leeson estimate within 0.2 dB at tt.
      - model bench, amplitude and estimate beside the transistors'
+   * - C1
+     - With the model, code-step and model_tank benches and the two planted faults added, CI took 2296 s on
+       8 cores (clean-clone run started at 10:07 UTC on 2026-12-25), and the trim bench's last runs started
+       once most cores were idle.
+     - fails the 30-minute CI budget
+     - The trim bench is listed first and the main run keeps 16 runs going on 8 cores. A repeated tester read
+       is not simulated again. Runs judged on the settled tank start from a 50 mV imbalance and end at
+       60 ns (codes at 12 ps). The function bench ends at 100 ns, the model bench runs at 8 ps, the band
+       rows' runs skip the Leeson estimate, and each block configuration has two cores. CI took 1469 s
+       (run started at 11:48 UTC).
+     - CI time and each bench's wall time in the README

@@ -73,7 +73,7 @@ model = figures(SPEC / "model" / "tt" / "command.log")
 points = sorted((3.3 - int(match) / 100, value) for name, value in model.items()
                 for match in re.findall(r"^freq_transistors_m(\d+)_ghz$", name))
 axes.plot([vcnt1 for vcnt1, _ in points], [value for _, value in points], "o", color=CORNERS["tt"][1],
-          label="tt, extracted core")
+          label="tt, transistors")
 axes.axhspan(2.400, 2.4835, color="#dddddd", label="2.400 to 2.4835 GHz band")
 finish(figure, axes, "frequency_vcnt1.png", "Vcnt1 (V)", "Frequency (GHz)", "Frequency against Vcnt1, mid code")
 

@@ -47,7 +47,8 @@ Tank AC and .noise, pair split  the tank's loss less the coil's and the bank's, 
 ==============================  ==========================================================  =====================
 
 The model bench then runs the model and the whole VCO at five points of Vcnt1 (VDD - 1.7 V to VDD - 0.3 V)
-at the mid code, both measured over 31 to 61 ns after EN, and prints the largest frequency error
+at the mid code, both from a 50 mV imbalance with 8 ps steps and measured over 31 to 61 ns after EN, and
+prints the largest frequency error
 (model.freq_error_pct). The model_tank bench runs the same block runs and the model alone, at every corner,
 and prints the model's tuning range and its amplitude at the mid code.
 

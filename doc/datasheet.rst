@@ -1,0 +1,324 @@
+==========================================
+Kustun 2.44 GHz LC-tank VCO, IHP SG13G2
+==========================================
+
+1 Description
+=============
+
+Kustun is an LC-tank VCO hard macro for a 2.4 GHz ISM-band transceiver, built on the sg13_hv devices of
+IHP SG13G2 for VDD = 3.0 to 3.6 V and -40 to 85 C. An NMOS cross-coupled pair drives an external
+centre-tapped 2 nH coil and a common-centroid bank of p+/n-well junction varactors. The oscillator is tuned
+twice. Vcnt1 sets the junctions' reverse bias and moves the frequency. Vcnt2 drives an NMOS source follower
+on the coil's centre tap, sized at twice the beta of each pair device, which sets both the tank's common
+mode and the core current ("A Low-Voltage SOI-CMOS LC-Tank VCO with Double-Tuning Technique Using Lateral
+P-N Junction Variable Capacitance", Section 2.1). The amplitude is therefore trimmed apart from tuning.
+Vcnt2 comes from a 4-bit trim DAC whose code is set once on the tester from a peak detector and its
+replica. A differential source-follower buffer drives the input of a divider.
+
+The blocks are joined as shown below. The pair, the follower and the varactor bank form the drawn core.
+
+::
+
+                 VDD
+                  |
+  TRIM[3:0] -> kustun_dac --Vcnt2--> kustun_follower --20 ohm--enable--+ CT
+  EN -------> (level shifters)                                         |
+                                                          coil 2 x 1 nH, Q 10 (outside)
+                                                           TP ---------+--------- TN
+                                                            |-- kustun_varactor --|<- VCNT1
+                                                            |-- kustun_pair ------|
+                                                            |-- kustun_buffer ----|--> OUTP, OUTN
+                                                            |-- kustun_detector --|--> DET, REP
+                                                     CT -> replica follower
+
+Every figure in this datasheet names its source. "Transistors" means the whole VCO in ngspice with the
+pair and the follower as extracted from their layout (capacitance only), and the DAC, detector, buffer and
+varactor bank as schematics with junction areas, the bank carrying the wiring that its own extraction finds
+as estimated loads. "Model" means the Verilog-A model of section 10 with its parameters from block runs at
+the same corner. Unless stated, a figure comes from the clean-clone CI run started at 11:48 UTC on
+2026-12-25 on commit 4a7a278 (`.ci/run`), called the CI run below.
+
+2 Pins
+======
+
+The macro's pins are listed in the following table.
+
+=========  =========  ========================================================================
+Pin        Direction  Function
+=========  =========  ========================================================================
+VDD        supply     3.0 to 3.6 V, core, DAC, detector and buffer
+VDDD       supply     1.08 to 1.32 V, input side of the level shifters
+VSS        supply     ground
+VCNT1      input      tuning voltage, VDD - 1.7 V to VDD - 0.3 V, junction wells of the bank
+TRIM0..3   input      trim code at VDDD logic levels, TRIM3 the most significant bit
+EN         input      enable at VDDD logic levels, high to run
+OUTP/OUTN  output     buffered tank voltage into the divider's input pair
+DET        output     test pin, tank peak detector
+REP        output     test pin, replica of the detector on the centre tap
+TP/TN      analog     coil ends (external coil, 2 x 1.0 nH with 1.53 ohm each half)
+CT         analog     coil centre tap
+=========  =========  ========================================================================
+
+3 Operating conditions
+======================
+
+The conditions under which every row of section 4 holds are given in the following table.
+
+=========================  ===========================================================
+Condition                  Range
+=========================  ===========================================================
+VDD                        3.0 to 3.6 V
+VDDD                       1.08 to 1.32 V
+Junction temperature       -40 to 85 C
+Vcnt1                      VDD - 1.7 V to VDD - 0.3 V, from 1 kohm or less
+Trim code                  0 to 15, set with EN low, held while EN is high
+Coil                       2 nH differential, centre-tapped, Q = 10 at 2.44 GHz
+OUTP, OUTN load            a CML divider input pair (10/0.45 um devices, 0.5 mA tail)
+DET, REP load              2 pF and 1 Mohm each (tester)
+=========================  ===========================================================
+
+The corners of the specification are tt (3.3 V, 27 C), ss_cold (slow MOS, worst-case passives, 3.0 V,
+-40 C) and ff_hot (fast MOS, best-case passives, 3.6 V, 85 C), with VDDD at 1.2, 1.08 and 1.32 V.
+
+4 Characteristics
+=================
+
+The specification's rows are given in the following table, on transistors at Vcnt1 = VDD - 1.0 V and the
+trimmed code unless stated. The trimmed code is 7 at tt, 11 at ss_cold and 3 at ff_hot.
+
+.. csv-table::
+   :header: "Row", "Limit", "tt", "ss_cold", "ff_hot", "Source"
+   :widths: 34, 18, 12, 12, 12, 12
+
+   "Frequency, mid code", "2.318 to 2.562 GHz at tt, 2.196 to 2.684 GHz", "2.4824 GHz", "2.3932 GHz", "2.5578 GHz", "transistors"
+   "Swing at the divider input, mid code", "at least 0.3 V", "0.799 V", "0.580 V", "0.898 V", "transistors"
+   "Power at 3.3 V, mid code", "at most 65 mW", "44.0 mW", "", "", "transistors"
+   "Standby current from VDD, EN low (reported)", "", "2.66 mA", "2.23 mA", "3.15 mA", "transistors"
+   "Start-up to 90%, lowest code", "at most 200 ns", "22.2 ns", "45.5 ns", "17.5 ns", "transistors"
+   "Start-up to 90%, highest code", "at most 200 ns", "10.5 ns", "17.6 ns", "8.9 ns", "transistors"
+   "Weakest code's amplitude", "at least 0.2 V", "0.760 V", "0.511 V", "0.907 V", "transistors"
+   "Reference after a 1 us VDD ramp", "at most 5 us", "0.218 us", "0.215 us", "0.216 us", "transistors"
+   "Reference from zero current (own row)", "at most 5 us", "0.447 us", "0.575 us", "0.401 us", "transistors"
+   "Vcnt2 within 2 mV after the ramp (own row)", "at most 40 us", "25.6 us", "29.1 us", "22.3 us", "transistors"
+   "Code write to Vcnt2 settled (own row)", "at most 4 us", "2.02 us", "2.30 us", "1.75 us", "transistors"
+   "Amplitude error after trim", "at most 10%", "0.35%", "7.20%", "0.71%", "transistors"
+   "Target within the code range (own row)", "0", "0", "0", "0", "transistors"
+   "Amplitude at mid code before trim", "reported", "1.040 V", "0.838 V", "1.157 V", "transistors"
+   "Current-limited regime", "at least 0.5", "0.960", "1.016", "0.880", "transistors"
+   "Junction margin, trimmed", "at least 0 V", "0.337 V", "0.028 V", "0.670 V", "transistors"
+   "HD3, trimmed, worst over Vcnt1", "at most -30 dBc", "-44.5 dBc", "-44.5 dBc", "-43.2 dBc", "transistors"
+   "Tuning range from Vcnt1", "at least 6%", "7.75%", "9.96%", "6.28%", "transistors"
+   "Phase noise at 1 MHz, Leeson estimate, worst over Vcnt1", "at most -115 dBc/Hz", "-124.5 dBc/Hz", "-124.3 dBc/Hz", "-123.8 dBc/Hz", "transistors"
+   "Model agreement, mid code (model against transistors)", "at most 1%", "0.80%", "", "", "model"
+   "Model amplitude, mid code (own row, model)", "0.9 to 1.1 V", "1.028 V", "", "", "model"
+   "Model tuning range, mid code (model, reported)", "", "7.33%", "9.38%", "6.15%", "model"
+
+The band rows are judged at typical process and the tester's code over supply and temperature, as given in
+the following table. band_low is out of reach once the amplitude is held for the trim row, and stays
+printed as unmet (three attempts, design review Y1).
+
+.. csv-table::
+   :header: "VDD, temp", "f at VDD - 1.7 V (at most 2.400 GHz)", "f at VDD - 0.3 V (at least 2.4835 GHz)", "Junction margin (at least 0 V)"
+   :widths: 16, 28, 28, 28
+
+   "3.0 V, -40 C", "2.3355 GHz", "2.5503 GHz", "0.091 V"
+   "3.0 V, 85 C", "2.2600 GHz", "2.5089 GHz", "0.042 V"
+   "3.6 V, -40 C", "2.4531 GHz, missed", "2.6099 GHz", "0.687 V"
+   "3.6 V, 85 C", "2.3995 GHz", "2.5722 GHz", "0.603 V"
+
+The band's offset from its centre (2441.75 MHz) at slow and fast process is -73.2 MHz at ss_cold and
++112.8 MHz at ff_hot. Before trim, the mid code (8) gives 1.040, 0.838 and 1.157 V of tank amplitude at the
+three corners, and 1.004 to 1.075 V over 10 mismatch samples at tt.
+
+5 Tuning
+========
+
+The frequency against Vcnt1 at every corner is shown below at the mid code, from the model (make records,
+run in the CI run's clean clone from 12:14 UTC on 2026-12-25, called the records run below) with the
+transistors' points at tt from the CI run's model bench.
+
+.. image:: figures/frequency_vcnt1.png
+
+The model's tuning range and gain over the Vcnt1 span at the mid code and at each corner's trimmed code are
+given in the following table (records run, 0.05 V grid of Vcnt1). The gain is highest at the lowest Vcnt1,
+where the junctions are least reverse biased. The records run holds every code at every corner, and all of
+its 1,392 tuning points and 30 phase-noise points ran with no failed point.
+
+.. csv-table::
+   :header: "Corner", "Code", "f at VDD - 1.7 V", "f at VDD - 0.3 V", "Tuning", "Gain (MHz/V)"
+   :widths: 14, 8, 18, 18, 10, 16
+
+   "tt", "8", "2.3593 GHz", "2.5391 GHz", "7.34%", "92 to 187"
+   "tt", "7", "2.3602 GHz", "2.5400 GHz", "7.34%", "92 to 187"
+   "ss_cold", "8", "2.2458 GHz", "2.4673 GHz", "9.40%", "104 to 251"
+   "ss_cold", "11", "2.2487 GHz", "2.4661 GHz", "9.23%", "103 to 253"
+   "ff_hot", "8", "2.4534 GHz", "2.6093 GHz", "6.16%", "83 to 154"
+   "ff_hot", "3", "2.4602 GHz", "2.6144 GHz", "6.08%", "82 to 152"
+
+The model reads 0.4 to 0.8% below the transistors at tt (section 10), so its band edges are that much low.
+
+The junctions see Vcnt1 - VCM, so the noise of Vcnt2 at CT frequency-modulates the carrier through
+df/dVCM. The trim bench prints this term beside the Leeson estimate.
+
+6 Amplitude trim
+================
+
+The tank amplitude of every code at every corner is shown below, on transistors (CI run, codes bench).
+
+.. image:: figures/amplitude_code.png
+
+The tester trims each part once at 3.3 V and 27 C with kustun.tester.trim, which takes a read callback and
+the target reading. Its settings are in one place at the top of kustun/tester.py. The target reading is
+0.3635 V, that is eta x 0.5 V plus the DC drop of one coil half, with eta = 0.717 and 5.0 mV taken from the
+whole VCO's tt read of code 7 in the clean-clone CI run started at 07:03 UTC on 2026-12-25. Each read runs
+the steps given in the following table.
+
+====  =========================================  ======================================================
+Step  Action                                     Wait and reason
+====  =========================================  ======================================================
+1     EN low, write the code on TRIM0..3
+2     wait                                       5 us: after the slowest write Vcnt2 comes within a
+                                                 quarter of the smallest code step in 2.02, 2.30
+                                                 and 1.75 us at tt, ss_cold and ff_hot
+3     EN high
+4     wait                                       1 us: the detector's hold node is 2.5% short at 100 ns
+5     read REP - DET (V)                         DC reading, 10 ns average in simulation
+6     EN low
+====  =========================================  ======================================================
+
+The search makes exactly five reads. Four reads of a binary search (codes 8, 4 or 12, and so on) find the
+two adjacent codes whose readings bracket the target, and the fifth reads the code of that pair which the
+fourth did not. The code whose reading is nearer the target is chosen, and a tie goes to the lower code.
+The procedure stops with an error on a reading that is missing, not a number or not finite, on two codes
+that read the same, and on readings that fall with the code. A target below code 0's reading or above code
+15's gives the end code with out_of_range set. Such a part is outside the trim's range and is rejected,
+and the trim_in_range rows hold the flag at 0 at every corner and over 10 mismatch samples.
+
+A five-read search sees only the codes that it reads. Readings that are out of order between two codes off
+its path (for example codes 3 and 4 swapped while the target lies near code 11) are not seen, and the part
+is trimmed as if they rose. The DAC's taps are monotonic by construction (each tap adds whole rppd units to
+the one below), so this needs a fault in the string or the switch tree, and the trim does not find such a
+fault.
+
+After trim, the amplitude at VDD - 1.0 V is within 0.35, 7.20 and 0.71% of 1.0 V at the three corners and
+within 0.19 to 1.81% over 10 mismatch samples at tt. At a fixed code the amplitude moves across the Vcnt1 span,
+because the coil's parallel resistance grows as f squared and the bank's loss falls as Vcnt1 rises. At tt
+the trimmed code reads -17.8% and +10.6%, and at ss_cold -27.6% and +18.4%, at the ends of the span.
+
+7 Start-up, enable and standby
+==============================
+
+The start-up of the lowest code at tt after EN rises at 1 ns is shown below (CI run, startup bench). The
+lowest code reaches 90% of its final amplitude in 22.2, 45.5 and 17.5 ns and the highest in 10.5, 17.6 and
+8.9 ns at tt, ss_cold and ff_hot.
+
+.. image:: figures/startup.png
+
+The waits that a host must keep are given in the following table.
+
+====================================  ==============  =====================================================
+Event                                 Wait            Reason
+====================================  ==============  =====================================================
+VDD ramp (1 us) to the first enable   40 us           the DAC's gate filters settle, Vcnt2 within 2 mV in
+                                                      25.6, 29.1 and 22.3 us at tt, ss_cold and ff_hot
+                                                      (vcnt2_powerup row)
+Trim code write to EN high            5 us            Vcnt2 within a quarter of a code step in 2.02,
+                                                      2.30 and 1.75 us at tt, ss_cold and ff_hot
+                                                      (code_settle row)
+EN high to a detector read            1 us            hold node of DET and REP
+EN high to 90% of the amplitude       200 ns          start-up rows, section 4
+====================================  ==============  =====================================================
+
+With EN low the core, buffer and detector are off, while the DAC's references, string and foot keep
+running, so that Vcnt2 is already settled when EN rises and the start-up needs no wait for the DAC. The
+macro then draws 2.66, 2.23 and 3.15 mA from VDD at tt, ss_cold and ff_hot (standby_current, reported),
+almost all of it in the DAC, whose string current, foot feed and supply sink alone come to about 2.5 mA
+at tt (doc/notes/dac.rst). VDDD feeds only the static inputs of the level shifters.
+
+8 Phase noise
+=============
+
+The Leeson estimate of the transistors at 1 MHz, worst over Vcnt1 at the trimmed code, is -124.5, -124.3
+and -123.8 dBc/Hz at tt, ss_cold and ff_hot (trim bench). It joins the transient amplitude, the loaded tank's Rp and QL from an
+AC sweep with the pair's loop opened, and the device noise factor from .noise at the switching bias. The
+frequency modulation by the noise of Vcnt2 is a separate term, -134.5 dBc/Hz at the same point, and the
+sum of both is -124.1 dBc/Hz at tt.
+
+The model's estimate against offset at tt and the mid code is shown below (records run). It is an estimate
+of the 1/df^2 region only. The flicker-noise region below a few hundred kHz, the up-conversion of the
+pair's flicker noise and the Vcnt2 term are not in it, so the curve is optimistic at low offsets.
+
+.. image:: figures/phase_noise.png
+
+9 Ratings
+=========
+
+The process specification rates the sg13_hv devices at 3.3 V between any two terminals at 27 C. The
+exceptions are listed in the following table.
+
+================================  ===========  ===========================================================
+Devices                           Voltage      Reason
+================================  ===========  ===========================================================
+Level shifters and inverters      3.6 V at     they swing from VSS to VDD, so at VDD = 3.6 V their own
+of the DAC (TRIM, EN)             ff_hot       devices see the full supply; drawn at NMOS 0.6 um and PMOS
+                                               0.5 um
+Detector replica current source   3.60 V       with EN low at VDD = 3.6 V (open item device_ratings)
+Enable switches' gates            up to        at ss, 3.6 V, -40 C in the crossing survey (open item
+                                  3.97 V       device_ratings, design review X9)
+================================  ===========  ===========================================================
+
+10 Behavioural model
+====================
+
+model/kustun_vco.va is a Verilog-A model without events, for a PLL designer's simulations. Its ports are
+TP, TN (the tank), VCNT1, VCNT2, AMP (the differential peak amplitude, an estimate) and PN (the Leeson
+estimate at the parameter offset, in dBc/Hz). It is a tank that oscillates in a transient: each side's
+bank follows the junction law against its own reverse bias behind the well's resistance, a fixed
+capacitance and a loss stand for the rest of the tank, the coil has its series resistance, and the
+follower and the pair are square laws, so the current, the common mode and the amplitude follow Vcnt2.
+`make model` compiles it with OpenVAF into build/model/kustun_vco.osdi, which ngspice loads with `osdi`.
+
+The model bench takes every parameter from block runs at its own corner (doc/notes/model.rst) and compares
+the model with the transistors at five points of Vcnt1 at the mid code, at tt, as given in the following
+table (CI run, model bench).
+
+.. csv-table::
+   :header: "Vcnt1 (V)", "f model (GHz)", "f transistors (GHz)", "Error", "A model (V)", "A transistors (V)", "L(1 MHz) model", "L(1 MHz) transistors"
+   :widths: 10, 12, 14, 9, 11, 14, 15, 15
+
+   "1.60", "2.3572", "2.3672", "-0.42%", "0.897", "0.866", "-125.0 dBc/Hz", "-124.8 dBc/Hz"
+   "1.95", "2.4159", "2.4303", "-0.59%", "0.971", "0.967", "-125.5 dBc/Hz", "-125.5 dBc/Hz"
+   "2.30", "2.4631", "2.4802", "-0.69%", "1.028", "1.041", "-125.9 dBc/Hz", "-125.8 dBc/Hz"
+   "2.65", "2.5026", "2.5216", "-0.76%", "1.072", "1.098", "-126.2 dBc/Hz", "-126.1 dBc/Hz"
+   "3.00", "2.5366", "2.5569", "-0.80%", "1.109", "1.143", "-126.4 dBc/Hz", "-126.2 dBc/Hz"
+
+The phase-noise columns are both Leeson estimates, the model's from its own tank and the transistors' from
+the open-loop tank at each point. The largest frequency error is 0.80% at VDD - 0.3 V against the
+specification's 1%. The model reads low at every point, by more as Vcnt1 rises, mostly because the pair's
+capacitance falls with the swing while the model's fixed capacitance does not (doc/notes/model.rst).
+
+11 Layout
+=========
+
+The drawn core (pair, follower and varactor bank with the tank route) is 169.4 x 305.7 um, shown below from
+the built GDS. Every drawn block has no DRC violation and matches its schematic in LVS.
+
+.. image:: figures/core_layout.png
+
+12 Not built and open items
+===========================
+
+The items that are not met or not built are listed in signoff/pending, each with its reason. They are:
+
+- band_low, out of reach: f at VDD - 1.7 V is 2.4531 GHz at tt, 3.6 V, -40 C against at most 2.400 GHz,
+- the pair's own negative-conductance row at a fixed 5 mA, 6.57 mS at ff_hot against 6.6 mS,
+- the varactor bank's extraction (a tool item: the bank is simulated as its schematic with its extracted
+  wiring),
+- the fixed code's amplitude drift at 3.0 V, 85 C (-5.3% against the plan's 4%),
+- the device ratings of section 9 outside the level shifters,
+- the detector's settling at ss_cold, 3.0 V, -40 C,
+- the switched-capacitor coarse band bank.
+
+The IP has no synthesised logic, because the trim pins drive the DAC's level shifters directly and EN
+drives its own. The specification's logic items (a self-checking bench around the model, a reset test in
+Icarus, the OpenROAD flow and a planted logic fault) therefore have nothing to judge.

@@ -6,7 +6,8 @@ twice: Vcnt1 sets the junctions' reverse bias and moves the frequency, and Vcnt2
 follower on the coil's centre tap, which sets both the tank's common mode and the core current, so the
 amplitude is trimmed apart from tuning. Vcnt2 comes from a 4-bit trim DAC. A peak detector and a replica
 on the centre tap let a production tester pick the code, and a source-follower buffer drives the input of
-a divider. Every device is sg13_hv, on VDD = 3.0 to 3.6 V from -40 to 85 C.
+a divider. Every device is sg13_hv, on VDD = 3.0 to 3.6 V from -40 to 85 C. The datasheet is
+doc/datasheet.rst, and a Verilog-A model of the whole oscillator is model/kustun_vco.va.
 
 ## 1 Block diagram
 
@@ -72,38 +73,44 @@ doc/notes/tank_straps.rst and the design review (W8).
 
 ## 2 Results
 
-The figures below come from the CI run on a clean clone started at 07:33 UTC on 2026-12-25
-(`.ci/run`, which ran `make check`). Every figure of the main configuration is from the whole VCO with the
-pair and the follower extracted (capacitance only) and the DAC, detector, buffer and varactor bank
-schematic, the bank with its drawn wiring as estimated loads (section 1.1). signoff prints such a figure
-as "on the schematic", since part of the circuit is. None comes from a model, which is not built yet. The
-main run ended `SIGNOFF OPEN`, so every row that failed stands in signoff/pending. The specification's rows
-are given in the following table, at mid Vcnt1 (VDD - 1.0 V) unless stated.
+The figures below come from the CI run on a clean clone started at 11:48 UTC on 2026-12-25, on commit
+4a7a278 (`.ci/run`, which ran `make check`). Every figure of the main configuration is from the whole VCO
+with the pair and the follower extracted (capacitance only) and the DAC, detector, buffer and varactor bank
+schematic, the bank with its drawn wiring as estimated loads (section 1.1), except the three rows marked
+as the model's. signoff prints such a figure as "on the schematic", since part of the circuit is. The main
+run ended `SIGNOFF OPEN`, so every row that failed stands in signoff/pending. The specification's rows are
+given in the following table, at mid Vcnt1 (VDD - 1.0 V) unless stated. The datasheet gives the same
+figures with the rest of the run.
 
 | Row | Limit | tt (3.3 V, 27 C) | ss_cold (3.0 V, -40 C) | ff_hot (3.6 V, 85 C) | Status |
 |---|---|---|---|---|---|
-| Frequency, mid code | 2.318 to 2.562 GHz at tt, 2.196 to 2.684 GHz | 2.4824 GHz | 2.3933 GHz | 2.5578 GHz | met |
-| Swing at the divider input, mid code | at least 0.3 V | 0.799 V | 0.581 V | 0.898 V | met |
-| Power at 3.3 V, mid code | at most 65 mW | 43.9 mW | | | met |
-| Start-up to 90%, lowest code | at most 200 ns | 22.3 ns | 45.5 ns | 17.5 ns | met |
+| Frequency, mid code | 2.318 to 2.562 GHz at tt, 2.196 to 2.684 GHz | 2.4824 GHz | 2.3932 GHz | 2.5578 GHz | met |
+| Swing at the divider input, mid code | at least 0.3 V | 0.799 V | 0.580 V | 0.898 V | met |
+| Power at 3.3 V, mid code | at most 65 mW | 44.0 mW | | | met |
+| Standby current from VDD, EN low (own row) | reported | 2.66 mA | 2.23 mA | 3.15 mA | reported |
+| Start-up to 90%, lowest code | at most 200 ns | 22.2 ns | 45.5 ns | 17.5 ns | met |
 | Start-up to 90%, highest code | at most 200 ns | 10.5 ns | 17.6 ns | 8.9 ns | met |
-| Weakest code's amplitude | at least 0.2 V | 0.760 V | 0.510 V | 0.907 V | met |
+| Weakest code's amplitude | at least 0.2 V | 0.760 V | 0.511 V | 0.907 V | met |
 | Reference after a 1 us VDD ramp | at most 5 us | 0.218 us | 0.215 us | 0.216 us | met |
 | Reference from zero current (own row) | at most 5 us | 0.447 us | 0.575 us | 0.401 us | met |
 | Vcnt2 within 2 mV after the ramp (own row) | at most 40 us | 25.6 us | 29.1 us | 22.3 us | met |
+| Code write to Vcnt2 within a quarter step (own row) | at most 4 us | 2.02 us | 2.30 us | 1.75 us | met |
 | Trimmed code | | 7 | 11 | 3 | |
-| Amplitude error after trim | at most 10% | 0.35% | 7.25% | 0.74% | met |
+| Amplitude error after trim | at most 10% | 0.35% | 7.20% | 0.71% | met |
 | Amplitude error after trim, 10 mismatch samples | at most 10% | 0.19 to 1.81% | | | met |
+| Target within the code range (own rows) | 0 | 0, and 0 in every sample | 0 | 0 | met |
 | Amplitude at mid code before trim | reported | 1.040 V | 0.838 V | 1.157 V | 1.004 to 1.075 V over 10 samples at tt |
 | Current-limited regime | at least 0.5 | 0.960 | 1.016 | 0.880 | met |
-| Junction margin, trimmed | at least 0 V | 0.339 V | 0.030 V | 0.671 V | met |
-| HD3, trimmed, worst over Vcnt1 | at most -30 dBc | -44.5 dBc | -44.4 dBc | -43.2 dBc | met |
-| Tuning range from Vcnt1 | at least 6% | 7.79% | 10.07% | 6.29% | met |
-| f at VDD - 1.7 V / VDD - 0.3 V | | 2.3691 / 2.5612 GHz | 2.2481 / 2.4863 GHz | 2.4742 / 2.6349 GHz | |
-| Band offset | reported | | -74.6 MHz | 112.8 MHz | |
+| Junction margin, trimmed | at least 0 V | 0.337 V | 0.028 V | 0.670 V | met |
+| HD3, trimmed, worst over Vcnt1 | at most -30 dBc | -44.5 dBc | -44.5 dBc | -43.2 dBc | met |
+| Tuning range from Vcnt1 | at least 6% | 7.75% | 9.96% | 6.28% | met |
+| f at VDD - 1.7 V / VDD - 0.3 V | | 2.3701 / 2.5613 GHz | 2.2505 / 2.4866 GHz | 2.4744 / 2.6347 GHz | |
+| Band offset | reported | | -73.2 MHz | 112.8 MHz | |
 | Phase noise at 1 MHz, Leeson estimate, worst over Vcnt1 | at most -115 dBc/Hz | -124.5 dBc/Hz | -124.3 dBc/Hz | -123.8 dBc/Hz | met |
 | Phase noise at typical (stretch) | at most -120 dBc/Hz | -124.5 dBc/Hz | | | met |
-| Model agreement | at most 1% | | | | not built, pending |
+| Model agreement (model against transistors) | at most 1% | 0.80% | | | met |
+| Model amplitude at mid code (own row, model) | 0.9 to 1.1 V | 1.028 V | | | met |
+| Model tuning range at mid code (model, reported) | | 7.33% | 9.38% | 6.15% | reported |
 | Extracted tank wiring (reported) | | 513 fF on TP (67 fF extracted in the pair and follower, 446 fF of estimated loads from the bank's and the route's extractions), 10 fF more than on TN | | | reported |
 
 Band coverage is judged at typical process and the tester's code (7) over supply and temperature, as given
@@ -112,16 +119,20 @@ in doc/attempts/band_low.rst, design review Y1), and stays printed as unmet.
 
 | VDD, temp | f at VDD - 1.7 V (at most 2.400 GHz) | f at VDD - 0.3 V (at least 2.4835 GHz) | Junction margin (own row, at least 0 V) |
 |---|---|---|---|
-| 3.0 V, -40 C | 2.3340 GHz | 2.5501 GHz | 0.092 V |
-| 3.0 V, 85 C | 2.2573 GHz | 2.5086 GHz | 0.045 V |
-| 3.6 V, -40 C | 2.4528 GHz, missed | 2.6100 GHz | 0.688 V |
-| 3.6 V, 85 C | 2.3991 GHz | 2.5723 GHz | 0.604 V |
+| 3.0 V, -40 C | 2.3355 GHz | 2.5503 GHz | 0.091 V |
+| 3.0 V, 85 C | 2.2600 GHz | 2.5089 GHz | 0.042 V |
+| 3.6 V, -40 C | 2.4531 GHz, missed | 2.6099 GHz | 0.687 V |
+| 3.6 V, 85 C | 2.3995 GHz | 2.5722 GHz | 0.603 V |
 
 The phase-noise estimate takes its three inputs from the same run. At tt and the lowest Vcnt1 the
-amplitude is 0.824 V, the loaded tank has Rp = 192 ohm and QL = 6.28, and the device noise factor from
-.noise at the switching bias is 2.16. The Vcnt2 noise term, with 1.68 nV/rtHz at CT, adds -134.4 dBc/Hz,
-for a sum of -124.0 dBc/Hz. The amplitude at the trimmed code is 17.9% lower at the lowest Vcnt1 and 10.5%
+amplitude is 0.825 V, the loaded tank has Rp = 192 ohm and QL = 6.28, and the device noise factor from
+.noise at the switching bias is 2.16. The Vcnt2 noise term, with 1.68 nV/rtHz at CT, adds -134.5 dBc/Hz,
+for a sum of -124.1 dBc/Hz. The amplitude at the trimmed code is 17.8% lower at the lowest Vcnt1 and 10.6%
 higher at the highest, at tt.
+
+The two planted circuit faults were caught in the same run: a follower drawn at the pair's beta fails the
+model's amplitude row, and a DAC filter enlarged to 675 pF fails the code-settle row (signoff/kustun.toml,
+tests/faults).
 
 The drawn blocks' own configurations gave the results in the following table.
 
@@ -133,23 +144,27 @@ The drawn blocks' own configurations gave the results in the following table.
 | kustun_core | no violation | match | TP/TN route imbalance within 2% | SIGNOFF PASS |
 | kustun_crossings | | | start-up at the two hot, low-supply crossings met | SIGNOFF PASS |
 
-The wall time of each bench in that run is given in the following table. signoff runs one bench a core on
-all 8 cores, and the command benches start up to 4 more runs each, so the times are those of a loaded
-machine. The whole CI run took 1562 s on 8 cores, and the main configuration 1531 s.
+The wall time of each bench in that run is given in the following table. signoff keeps 16 runs of the main
+configuration going on the 8 cores, the command benches start up to 4 more runs each, and each block
+configuration has two cores, so the times are those of a machine loaded about three times over. The whole
+CI run took 1469 s on 8 cores, and the main configuration 1420 s, of which the planted faults took 61 s.
 
 | Configuration | Bench | Runs | Longest run (s) | Sum of runs (s) |
 |---|---|---|---|---|
-| kustun | codes | 3 | 255 | 689 |
-| kustun | function | 3 | 225 | 626 |
+| kustun | code_step | 3 | 155 | 372 |
+| kustun | codes | 3 | 320 | 940 |
+| kustun | function | 3 | 1223 | 3663 |
+| kustun | model | 1 | 98 | 98 |
+| kustun | model_tank | 3 | 42 | 110 |
 | kustun | parasitics | 1 | 0 | 0 |
-| kustun | reference | 3 | 296 | 528 |
-| kustun | startup | 3 | 335 | 894 |
-| kustun | trim | 17 | 592 | 7183 |
-| kustun_core | core_route | 3 | 43 | 86 |
-| kustun_crossings | startup | 2 | 574 | 1147 |
-| kustun_follower | follower_ct | 6 | 25 | 55 |
-| kustun_pair | pair_conductance | 3 | 21 | 33 |
-| kustun_varactor | varactor_cv | 3 | 39 | 78 |
+| kustun | reference | 3 | 1224 | 3643 |
+| kustun | startup | 3 | 1309 | 3923 |
+| kustun | trim | 17 | 661 | 7104 |
+| kustun_core | core_route | 3 | 1 | 3 |
+| kustun_crossings | startup | 2 | 1279 | 2536 |
+| kustun_follower | follower_ct | 6 | 426 | 908 |
+| kustun_pair | pair_conductance | 3 | 407 | 819 |
+| kustun_varactor | varactor_cv | 3 | 12 | 19 |
 
 ## 3 Use
 
@@ -157,37 +172,48 @@ Two commands do all the set-up on a fresh machine, from the project's root:
 
 ```
 make          # runs the whole VCO at typical and prints its figures
-make layout   # draws the core's GDS into build/gds (never committed)
 make check    # runs the tests, the own layout-rule checks and the sign-off that CI runs, then prints
               # each bench's wall time and signoff/pending
 ```
 
-The project needs the EDA tools of the machine image (ngspice, OpenVAF, KLayout, Magic, Netgen) with the
-IHP SG13G2 PDK under PDK_ROOT, and the sign-off command `signoff`, which judges every figure against the
-specification's limits. `make` builds a Python venv with NumPy and pytest from PyPI. Only a last line of
-`SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failure stands in
-signoff/pending, which lists what is not met or not built yet, with its reason.
+`make layout` draws the core's GDS into build/gds (never committed) and `make model` compiles the
+Verilog-A model into build/model/kustun_vco.osdi. The project needs the EDA tools of the machine image
+(ngspice, OpenVAF, KLayout, Magic, Netgen) with the IHP SG13G2 PDK under PDK_ROOT, and the sign-off
+command `signoff`, which judges every figure against the specification's limits. `make` builds a Python
+venv with NumPy and pytest from PyPI. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
+`SIGNOFF OPEN` means that every failure stands in signoff/pending, which lists what is not met or not built
+yet, with its reason.
 
-The tester procedure is `kustun.tester.trim`. Its target reading is 0.3635 V, from a detector gain of
-0.717 and a coil drop of 5.0 mV that were derived from the tt read of code 7 in the clean-clone CI run
-started at 07:03 UTC on 2026-12-25, the run before the one in section 2. It reads REP - DET for a code, searches the codes in five
-reads and picks the code whose reading is nearest the target. The trim bench (benches/trim.py) runs it on
-transistors and confirms the chosen code.
+The tester procedure is `kustun.tester.trim(read, target)`. Its settings (target reading 0.3635 V, the 5 us
+wait after a code write, the 1 us wait after EN) are at the top of kustun/tester.py, and the datasheet gives
+the procedure as a table of steps. The trim bench (benches/trim.py) runs it on transistors and confirms the
+chosen code at every corner.
 
-Longer runs outside CI are make targets: `make sweep-vcnt2` (amplitude against Vcnt2), `make sweep-band`
-(band edges over supply and temperature) and `make sweep-drift` (a fixed code's amplitude over supply and
-temperature at typical process). Their results are in doc/notes/.
+Longer runs outside CI are make targets, whose results are recorded in doc/notes/ and the datasheet:
+`make records` (the model's tuning curve and gain at every code and corner, and its phase-noise estimate
+against offset), `make plots RUN=path` (the datasheet's plots from a finished sign-off run and the records,
+with matplotlib from PyPI), `make sweep-vcnt2` (amplitude against Vcnt2), `make sweep-band` (band edges
+over supply and temperature) and `make sweep-drift` (a fixed code's amplitude over supply and temperature
+at typical process).
 
 The sign-off runs five configurations. signoff/kustun.toml (kind models) holds every locked row on the
-whole VCO. signoff/kustun_pair.toml, kustun_follower.toml, kustun_varactor.toml and kustun_core.toml (kind
-analog) hold each drawn block's DRC, LVS, extraction and own row, and signoff/kustun_crossings.toml holds
-the start-up rows at the hot, low-supply crossings of the specification's ranges. The block
-configurations run beside the main one, on a core each.
+whole VCO and the model, and the two planted circuit faults. signoff/kustun_pair.toml, kustun_follower.toml,
+kustun_varactor.toml and kustun_core.toml (kind analog) hold each drawn block's DRC, LVS, extraction and own
+row, and signoff/kustun_crossings.toml holds the start-up rows at the hot, low-supply crossings of the
+specification's ranges. The block configurations run beside the main one, on a core each.
 
-## 4 Documents
+## 4 Logic
 
+The IP has no synthesised logic, because the trim pins drive the DAC's level shifters directly and EN
+drives its own. The specification's logic items (a self-checking bench around the model, a reset test in
+Icarus, the OpenROAD flow and a planted logic fault) therefore have nothing to judge, and none is built.
+
+## 5 Documents
+
+- doc/datasheet.rst: the datasheet, with its plots in doc/figures (made by doc/figures/plot_datasheet.py).
 - doc/design_review.rst: faults found in the plan and in later changes, with their fixes and the runs that cover them.
 - doc/notes/: one note for each design failure met, with its cause and fix, and the recorded sweeps.
+- doc/notes/model.rst: the behavioural model, where its parameters come from and its residual error.
 - doc/attempts/: the attempts on each specification row that was missed, with the run and figure of each.
 - doc/notes/crossings.rst: every block's shortest bench at seven crossings of the specification's ranges.
 - doc/notes/tank_straps.rst: the tank wires' series resistance and current density, by hand.
