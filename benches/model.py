@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import vco_deck  # noqa: E402
-from kustun import leeson, measure, model_fit, spice, waveform  # noqa: E402
+from kustun import leeson, model_fit, spice, waveform  # noqa: E402
 from kustun.errors import SimulationError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -185,33 +185,9 @@ print(f"vcnt2_v = {vcnt2:.4f}")
 
 # ---- model runs
 def model_run(offset):
-    name = f"model_{offset:.2f}"
-    window = (STOP - vco_deck.WINDOW) * 1e9, STOP * 1e9
-    body = vco_deck.overrides(corner) + f"""
-vvcnt1  vcnt1_src  0      {corner.vdd - offset:.4f}
-rvcnt1  vcnt1_src  vcnt1  1k
-vvcnt2  vcnt2      0      {vcnt2:.5f}
-nvco    tp tn vcnt1 vcnt2 amp pn  kustun
-rpn     pn   0  1meg
-ramp    amp  0  1meg
-.model kustun kustun_vco {model_fit.model_card(parameters)}
-.ic v(tp)=0.025 v(tn)=-0.025
-.control
-set num_threads=1
-set wr_vecnames
-set wr_singlescale
-tran {STEP * 1e12:g}p {(STOP + vco_deck.END_MARGIN) * 1e9:g}n 0 {STEP * 1e12:g}p
-let tank = v(tp) - v(tn)
-wrdata tank.txt tank
-meas tran model_amp avg v(amp) from={window[0]:g}n to={window[1]:g}n
-meas tran model_pn  avg v(pn)  from={window[0]:g}n to={window[1]:g}n
-.endc
-"""
-    result = spice.simulate(folder / name, name, header, netlist, body, vco_deck.TIME_LIMIT,
-                            outputs=("tank.txt",), osdi=[OSDI])
-    record = waveform.read_wrdata(folder / name / "tank.txt")
-    cycles = measure.analyse_cycles(record.time, record["tank"], start=STOP - vco_deck.WINDOW, max_step=STEP)
-    return cycles.frequency, cycles.amplitude, result["model_amp"], result["model_pn"]
+    return vco_deck.model_transient(folder, f"model_{offset:.2f}", header, netlist, [OSDI],
+                                    model_fit.model_card(parameters), corner.vdd - offset, vcnt2, corner.temp,
+                                    STEP, STOP)
 
 
 models = dict(zip(VCNT1_OFFSETS, vco_deck.in_parallel([lambda offset=offset: model_run(offset)
@@ -220,15 +196,15 @@ models = dict(zip(VCNT1_OFFSETS, vco_deck.in_parallel([lambda offset=offset: mod
 
 # ---- model figures
 for offset in VCNT1_OFFSETS:
-    frequency, amplitude, estimate, pn = models[offset]
+    model = models[offset]
     tag = f"m{offset * 100:03.0f}"
-    print(f"freq_{tag}_ghz = {frequency / 1e9:.5f}")
-    print(f"amp_{tag}_v = {amplitude:.4f}")
-    print(f"amp_estimate_{tag}_v = {estimate:.4f}")
-    print(f"pn_{tag}_dbc = {pn:.2f}")
-low, high = models[VCNT1_OFFSETS[0]][0], models[VCNT1_OFFSETS[-1]][0]
+    print(f"freq_{tag}_ghz = {model.frequency / 1e9:.5f}")
+    print(f"amp_{tag}_v = {model.amplitude:.4f}")
+    print(f"amp_estimate_{tag}_v = {model.amplitude_estimate:.4f}")
+    print(f"pn_{tag}_dbc = {model.phase_noise:.2f}")
+low, high = models[VCNT1_OFFSETS[0]].frequency, models[VCNT1_OFFSETS[-1]].frequency
 print(f"tuning_pct = {200 * (high - low) / (high + low):.3f}")
-print(f"amp_mid_v = {models[MIDDLE][1]:.4f}")
+print(f"amp_mid_v = {models[MIDDLE].amplitude:.4f}")
 if ALONE:
     sys.exit(0)
 
@@ -236,7 +212,7 @@ if ALONE:
 # ---- against the transistors
 errors = []
 for offset in VCNT1_OFFSETS:
-    run, (frequency, amplitude, estimate, pn) = transistors[offset], models[offset]
+    run, frequency = transistors[offset], models[offset].frequency
     if run.frequency is None:
         raise SimulationError(f"transistor VCO does not oscillate at Vcnt1 = {run.vcnt1:.2f} V")
     tank_point, noise_point = tanks[offset][:2]

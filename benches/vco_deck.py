@@ -182,6 +182,53 @@ def transient(folder, name, code, vcnt1, condition, stop=TANK_STOP, step=FINE_ST
                result["vcnt2_end"], result["core_drop"], result["tank_cm"])
 
 
+# ---- Verilog-A model from enable
+@dataclass(frozen=True)
+class ModelRun:
+    """Figures of one model transient: measured frequency and amplitude, and the model's own estimates."""
+
+    frequency: float
+    amplitude: float
+    amplitude_estimate: float
+    phase_noise: float
+
+
+def model_transient(folder, name, header, netlist, osdi, card, vcnt1, vcnt2, temp, step, stop=TANK_STOP):
+    """Run the compiled model at fixed controls from a 50 mV imbalance, and measure its last 30 ns.
+
+    card holds the .model parameters; header and netlist are included as in
+    every deck, and osdi names the compiled model.
+    """
+    window = (stop - WINDOW) * 1e9, stop * 1e9
+    body = f"""
+.temp {temp:g}
+vvcnt1  vcnt1_src  0      {vcnt1:.4f}
+rvcnt1  vcnt1_src  vcnt1  1k
+vvcnt2  vcnt2      0      {vcnt2:.5f}
+nvco    tp tn vcnt1 vcnt2 amp pn  kustun
+rpn     pn   0  1meg
+ramp    amp  0  1meg
+.model kustun kustun_vco {card}
+.ic v(tp)={SETTLED_KICK / 2:g} v(tn)={-SETTLED_KICK / 2:g}
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+tran {step * 1e12:g}p {(stop + END_MARGIN) * 1e9:g}n 0 {step * 1e12:g}p
+let tank = v(tp) - v(tn)
+wrdata tank.txt tank
+meas tran model_amp avg v(amp) from={window[0]:g}n to={window[1]:g}n
+meas tran model_pn  avg v(pn)  from={window[0]:g}n to={window[1]:g}n
+.endc
+"""
+    run_folder = Path(folder) / name
+    result = spice.simulate(run_folder, name, header, netlist, body, TIME_LIMIT, outputs=("tank.txt",),
+                            osdi=osdi)
+    record = waveform.read_wrdata(run_folder / "tank.txt")
+    cycles = measure.analyse_cycles(record.time, record["tank"], start=stop - WINDOW, max_step=step)
+    return ModelRun(cycles.frequency, cycles.amplitude, result["model_amp"], result["model_pn"])
+
+
 # ---- independent runs side by side
 # signoff runs one bench a core, so a bench takes half of the cores for its
 # own independent runs: the last benches of a run then finish sooner, and a

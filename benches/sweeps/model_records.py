@@ -23,7 +23,6 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import vco_deck  # noqa: E402
-from kustun import measure, spice, waveform  # noqa: E402
 from kustun.errors import KustunError  # noqa: E402
 
 OSDI = ROOT / "build" / "model" / "kustun_vco.osdi"
@@ -33,7 +32,7 @@ CODES = 16
 GRID_STEP = 0.05      # V of Vcnt1
 SPAN = (1.7, 0.3)     # Vcnt1 below VDD
 OFFSETS = [scale * decade for decade in (1e4, 1e5, 1e6) for scale in (1, 2, 5)] + [1e7]
-STOP = 61e-9
+STEP = 4e-12
 NOISE_CODE = 8
 TAP_LINE = re.compile(r"^tap(\d+)\s*=\s*([-+\d.eE]+)", re.MULTILINE)
 PARAMETER_LINE = re.compile(r"^(\w+)\s*=\s*([-+\d.eE]+)\s*$", re.MULTILINE)
@@ -73,38 +72,17 @@ def model_point(folder, corner, card, vcnt1, vcnt2, offset=None):
     name = f"v1_{vcnt1:.3f}_v2_{vcnt2:.4f}" + ("" if offset is None else f"_df{offset:.0f}")
     if offset is not None:
         card = re.sub(r"\boffset=\S+", f"offset={offset:g}", card)
-    window = (STOP - vco_deck.WINDOW) * 1e9, STOP * 1e9
-    body = f"""
-.temp {TEMP[corner]:g}
-vvcnt1  vcnt1_src  0      {vcnt1:.4f}
-rvcnt1  vcnt1_src  vcnt1  1k
-vvcnt2  vcnt2      0      {vcnt2:.5f}
-nvco    tp tn vcnt1 vcnt2 amp pn  kustun
-rpn     pn   0  1meg
-ramp    amp  0  1meg
-.model kustun kustun_vco {card}
-.ic v(tp)=0.025 v(tn)=-0.025
-.control
-set num_threads=1
-set wr_vecnames
-set wr_singlescale
-tran 4p {(STOP + vco_deck.END_MARGIN) * 1e9:g}n 0 4p
-let tank = v(tp) - v(tn)
-wrdata tank.txt tank
-meas tran model_pn avg v(pn) from={window[0]:g}n to={window[1]:g}n
-.endc
-"""
-    # The model needs none of the kit's models, so its decks include an
-    # options line and an empty netlist in place of the corner's.
+    run = vco_deck.model_transient(folder, name, folder / "options.spice", folder / "empty.spice", [OSDI], card,
+                                   vcnt1, vcnt2, TEMP[corner], STEP)
+    return run.frequency, run.amplitude, run.phase_noise
+
+
+def deck_files(folder):
+    """An options line and an empty netlist, which stand for the corner's: the model needs none of the kit's models."""
     folder.mkdir(parents=True, exist_ok=True)
-    header, cells = folder / "options.spice", folder / "empty.spice"
-    header.write_text(".option reltol=1e-4 method=trap\n")
-    cells.write_text("* no cells\n")
-    run_folder = folder / name
-    result = spice.simulate(run_folder, name, header, cells, body, 300, outputs=("tank.txt",), osdi=[OSDI])
-    record = waveform.read_wrdata(run_folder / "tank.txt")
-    cycles = measure.analyse_cycles(record.time, record["tank"], start=STOP - vco_deck.WINDOW, max_step=4e-12)
-    return cycles.frequency, cycles.amplitude, result["model_pn"]
+    (folder / "options.spice").write_text(".option reltol=1e-4 method=trap\n")
+    (folder / "empty.spice").write_text("* no cells\n")
+    return folder
 
 
 def guarded(call):
@@ -132,7 +110,7 @@ def main():
         vdd = VDD[corner]
         count = int(round((SPAN[0] - SPAN[1]) / GRID_STEP)) + 1
         grid = [round(vdd - SPAN[0] + index * GRID_STEP, 4) for index in range(count)]
-        runs = top / f"model_runs_{corner}"
+        runs = deck_files(top / f"model_runs_{corner}")
         points = [(code, vcnt1) for code in range(CODES) for vcnt1 in grid]
         with ThreadPoolExecutor(arguments.workers) as pool:
             results = list(pool.map(lambda point: guarded(
