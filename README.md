@@ -148,6 +148,9 @@ The wall time of each bench in that run is given in the following table. signoff
 configuration going on the 8 cores, the command benches start up to 4 more runs each, and each block
 configuration has two cores, so the times are those of a machine loaded about three times over. The whole
 CI run took 1469 s on 8 cores, and the main configuration 1420 s, of which the planted faults took 61 s.
+Two later clean-clone CI runs reproduced every value of that run's values.csv: the one started at 12:21 UTC
+(commit 3c35737, documents and plots) took 1401 s, and the one started at 12:52 UTC (commit 34c24df, one
+model deck shared by the model bench and the records) took 1316 s.
 
 | Configuration | Bench | Runs | Longest run (s) | Sum of runs (s) |
 |---|---|---|---|---|
