@@ -7,7 +7,7 @@ export PATH     := $(CURDIR)/build/venv/bin:$(PATH)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build layout model rules generated typical test signoff check pending clean sweep-vcnt2 sweep-band sweep-drift records plots
+.PHONY: all build layout model rules generated typical test signoff check pending clean sweep-vcnt2 sweep-band sweep-drift sweep-detector records plots
 
 # ---- default: the whole VCO at typical
 all: typical
@@ -53,34 +53,29 @@ typical: build
 test: build
 	python -m pytest -q tests
 
-# The block configurations are short, so they run beside the main one on
-# two cores each; each prints its log once the main run has ended. The main run
-# keeps twice as many runs going as there are cores, because a trim run
-# spends most of its time on one read after another, so that the last of
-# its 17 runs do not start once the rest of the machine is idle.
-BLOCKS    := $(filter-out signoff/kustun.toml,$(CONFIGS))
-MAIN_JOBS ?= $(shell echo $$(( 2 * $$(nproc) )))
+# Every configuration runs alone on every core, one after another, and the
+# command benches run their own simulations one at a time, so that no more
+# simulations run at once than there are cores: signoff counts a command
+# bench as one job. benches/cpu_monitor.py samples the CPU time of every
+# process that works for the sign-off.
+BLOCKS := $(filter-out signoff/kustun.toml,$(CONFIGS))
+JOBS   ?= $(shell nproc)
 
 signoff: build layout model generated
-	@mkdir -p build/logs; status=0; pids=""; \
-	for config in $(BLOCKS); do \
-	    name=$$(basename $$config .toml); \
-	    ( start=$$(date +%s); signoff run -j 2 $$config > build/logs/$$name.log 2>&1; code=$$?; \
-	      echo "wall time $$(( $$(date +%s) - start )) s" >> build/logs/$$name.log; exit $$code ) & \
-	    pids="$$pids $$!"; \
+	@mkdir -p build/logs; status=0; \
+	python3 benches/cpu_monitor.py build/logs/cpu.csv $(CURDIR)/build/signoff /var/tmp/signoff- /tmp/signoff- & \
+	monitor=$$!; \
+	for config in signoff/kustun.toml $(BLOCKS); do \
+	    start=$$(date +%s); echo "==== signoff run -j $(JOBS) $$config"; \
+	    signoff run -j $(JOBS) $$config || status=1; \
+	    echo "wall time $$(( $$(date +%s) - start )) s"; \
 	done; \
-	start=$$(date +%s); echo "==== signoff run -j $(MAIN_JOBS) signoff/kustun.toml"; \
-	signoff run -j $(MAIN_JOBS) signoff/kustun.toml || status=1; \
-	echo "wall time $$(( $$(date +%s) - start )) s"; \
-	for pid in $$pids; do wait $$pid || status=1; done; \
-	for config in $(BLOCKS); do \
-	    echo "==== signoff run -j 2 $$config"; cat build/logs/$$(basename $$config .toml).log; \
-	done; \
+	kill $$monitor; wait $$monitor || status=1; \
 	exit $$status
 
 pending:
-	@echo "==== wall time of each bench run"
-	@python3 benches/wall_times.py build/signoff
+	@echo "==== wall and CPU time of each bench run and check"
+	@python3 benches/bench_times.py build/signoff build/logs/cpu.csv
 	@echo "==== signoff/pending (figures and parts not yet met)"
 	@cat signoff/pending
 
@@ -96,15 +91,23 @@ sweep-vcnt2: build
 	python benches/sweeps/vcnt2_sweep.py --corner ff_hot --start 1.9 --stop 2.6 --step 0.05
 
 # The trimmed code comes from the trim bench at tt (trim_code).
-BAND_CODE ?= 7
+BAND_CODE ?= 6
 sweep-band: build
 	python benches/sweeps/band_edges.py --corner tt --code $(BAND_CODE)
 	python benches/sweeps/band_edges.py --corner ss_cold --code $(BAND_CODE) --vdd 3.0 --temp -40
 
-# A fixed code's amplitude over supply and temperature at typical process.
-DRIFT_CODE ?= 8
+# A fixed code's amplitude over supply and temperature at typical process,
+# at the trimmed code at tt, on the sign-off's netlist (as sweep-detector).
+DRIFT_CODE ?= 6
 sweep-drift: build
-	python benches/sweeps/drift_sweep.py --code $(DRIFT_CODE)
+	python benches/sweeps/drift_sweep.py --code $(DRIFT_CODE) --extracted
+
+# The whole VCO read 110 ns and 1 us after EN at each corner's trimmed code
+# (the trim bench's trim_code) and at the tester's supply and temperature,
+# on the sign-off's netlist, which a run of the trim bench leaves.
+DETECTOR_CODES ?= tester_tt=6 tester_ss=11 tester_ff=2 ss_cold=11 ff_hot=2
+sweep-detector: build
+	python benches/sweeps/detector_wait.py --codes $(DETECTOR_CODES)
 
 # The model's tuning curves at every code and corner, and its phase-noise
 # estimate against offset at tt, into build/records.

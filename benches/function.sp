@@ -35,8 +35,13 @@ rdet       det       0        1meg
 crep       rep       0        2p
 rrep       rep       0        1meg
 
-* 1 mV differential imbalance at enable
-.ic v(xvco.tp)=0.0005 v(xvco.tn)=-0.0005
+* 1 mV differential imbalance, 4 ns after enable
+* Before EN the tank is unbiased and the coil shorts TP to TN at DC, so an
+* initial condition at t = 0 has died out long before the pair conducts.
+* The imbalance is therefore a 0.1 ns charge kick of 1 mV on the tank's
+* differential capacitance (about 2.1 pF) once the follower has begun to
+* lift CT, as the trim decks give theirs (benches/vco_deck.py, KICK_AT).
+ikick      xvco.tn   xvco.tp  pulse(0 21u 5n 20p 20p 100p)
 
 * Largest voltage between any two terminals of a MOS device outside the
 * level shifters, over the whole run from enable. Enable switches are kept
@@ -56,6 +61,10 @@ let supply = -1000 * (v(vdd_src) * i(vsup) + v(vddd_src) * i(vsupd))
 meas tran power_mw avg supply from=71n to=101n
 let standby = -1000 * i(vsup)
 meas tran standby_ma avg standby from=0.2n to=0.9n
+* The enable switches' gates are rated at the full supply, like the level
+* shifters, and EN_HV must reach it and rise no further.
+let en_over = 1000 * (v(xvco.en_hv) - v(vdd))
+meas tran en_over_vdd_mv max en_over from=0.2n to=101n
 .endc
 .include benches/function_devices.inc
 .end

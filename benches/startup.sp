@@ -37,8 +37,13 @@ rdet       det       0        1meg
 crep       rep       0        2p
 rrep       rep       0        1meg
 
-* 1 mV differential imbalance at enable
-.ic v(xvco.tp)=0.0005 v(xvco.tn)=-0.0005
+* 1 mV differential imbalance, 4 ns after enable
+* Before EN the tank is unbiased and the coil shorts TP to TN at DC, so an
+* initial condition at t = 0 has died out long before the pair conducts.
+* The imbalance is therefore a 0.1 ns charge kick of 1 mV on the tank's
+* differential capacitance (about 2.1 pF) once the follower has begun to
+* lift CT, as the trim decks give theirs (benches/vco_deck.py, KICK_AT).
+ikick      xvco.tn   xvco.tp  pulse(0 21u 5n 20p 20p 100p)
 
 .control
 set num_threads=1

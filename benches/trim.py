@@ -32,13 +32,14 @@ reads = {}
 
 
 # Each code is simulated from its own settled DC point, which stands for a
-# wait of at least CODE_WAIT. It is read over the 10 ns up to 150 ns after
-# EN, sooner than ENABLE_WAIT. A second read of a code (the fifth read
-# usually is one) is the same simulation, so its first result is returned.
+# wait of at least CODE_WAIT. It is read over the 10 ns up to 110 ns after
+# EN, sooner than ENABLE_WAIT (vco_deck, timing). A second read of a code
+# (the fifth read usually is one) is the same simulation, so its first
+# result is returned.
 def read(code, settings=SETTINGS):
     if code not in reads:
         reads[code] = vco_deck.transient(folder, f"read_code{code:02d}", code, TESTER.vdd - 1.0, TESTER,
-                                         stop=vco_deck.READ_STOP, step=vco_deck.COARSE_STEP, kick=vco_deck.KICK)
+                                         stop=vco_deck.READ_STOP, step=vco_deck.AMPLITUDE_STEP)
     return reads[code].reading
 
 
@@ -67,19 +68,18 @@ print(f"regime_ratio = {amplitude_step / current_step:.3f}")
 
 # ---- confirmation at the corner's own supply and temperature
 # A mismatch sample is judged on its amplitude at VDD - 1.0 V alone, so it
-# skips the outer points and the tank-Q runs. Where the corner's supply and
-# temperature are the tester's, the last read of the chosen code is the
-# confirmation at VDD - 1.0 V, on the same deck.
+# skips the outer points and the tank-Q runs, and at the tester's supply and
+# temperature its read of the chosen code is that confirmation.
 sample = bool(os.environ.get("SIGNOFF_SEED"))
 offsets = (1.0,) if sample else VCNT1_OFFSETS
 confirm = {}
-if corner == TESTER:
+if sample and corner == TESTER:
     confirm[1.0] = reads[chosen]
 
 
-# No row reads the frequency at VDD - 1.0 V, so that point takes the
-# detector runs' 8 ps, as the tester's read that stands for it at tt does.
-# The Vcnt2 term's slope moves by under 3% with it.
+# No row reads the frequency at VDD - 1.0 V, so that point takes 8 ps. The
+# Vcnt2 term's slope moves by under 3% with it. A read's 12 ps would move
+# it by about 7%, so the tester's read does not stand for it.
 def confirmation(offset):
     step = vco_deck.COARSE_STEP if offset == 1.0 else vco_deck.FINE_STEP
     return lambda: vco_deck.transient(folder, f"confirm_{offset:.1f}", chosen, corner.vdd - offset, corner,

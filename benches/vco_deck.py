@@ -16,24 +16,35 @@ from kustun.errors import NoOscillation, SimulationError
 ROOT = Path(__file__).resolve().parent.parent
 
 # ---- timing
-# A read runs 150 ns after EN, as on the tester, because the detector's
-# hold node is still 2.5% short at 100 ns, and starts from the
-# specification's 1 mV imbalance. A run that only measures the settled tank
-# starts from 50 mV, which puts the lowest code at ss_cold within 0.1% of
-# its final amplitude over 30 to 60 ns, so it stops at 60 ns. Start-up
-# itself is judged by the startup bench from 1 mV.
+# Before EN the tank has no bias, so an imbalance set at t = 0 dies within a
+# few ns, and the tank then starts from the edge of EN alone. Every run
+# here therefore puts a 50 mV kick on the tank 4 ns after EN's edge, while
+# CT rises (the start-up bench gives its 1 mV the same way). The weakest
+# trimmed points of CI's rows (3.0 V, lowest Vcnt1) then settle within 0.3%
+# of their amplitude at 80 ns over 30 to 60 ns, so a run that only measures
+# the settled tank stops at 60 ns; at ss, 3.0 V, 85 C, outside the rows, it
+# does not (doc/notes/start_imbalance.rst). A read is taken over the
+# 10 ns up to 110 ns after EN, where the detector bench (detector.sp, same
+# read window) holds the reading within 0.5% of the tester's, taken 1 us
+# after EN.
 ENABLE = 1.05e-9
-READ_STOP = 151e-9
+READ_STOP = 111e-9
 TANK_STOP = 61e-9
 WINDOW = 30e-9
 READ_WINDOW = 10e-9
-KICK = 1e-3
-SETTLED_KICK = 50e-3
+KICK = 50e-3
+KICK_AT = 5e-9
+KICK_WIDTH = 0.1e-9
 
-# Trapezoidal steps of 4 ps read the frequency 0.03% low and 8 ps 0.13% low,
-# while the amplitude moves by under 0.1%. Runs whose frequency or harmonics
-# are judged take 4 ps, detector runs 8 ps, and runs judged on the tank's
-# amplitude alone 12 ps, which reads code 0 at ss_cold 0.04% above 8 ps.
+# half of one side's tank capacitance, which the kick current charges
+TANK_DIFFERENTIAL = 2.1e-12
+
+# Trapezoidal steps of 4 ps read the frequency 0.03% low, 8 ps 0.13% low
+# and 12 ps 0.3% low, while the amplitude moves by under 0.1% and the
+# detector's reading by 0.02%. Runs whose frequency or harmonics are judged
+# take 4 ps, the confirmation at VDD - 1.0 V 8 ps, and detector reads and
+# runs judged on the tank's amplitude alone 12 ps, which reads code 0 at
+# ss_cold 0.04% above 8 ps.
 FINE_STEP = 4e-12
 COARSE_STEP = 8e-12
 AMPLITUDE_STEP = 12e-12
@@ -84,14 +95,24 @@ def overrides(condition):
             f".param vddd = {condition.vddd:g}\n")
 
 
-def stimulus(code, vcnt1, kick=KICK):
-    """Supplies, pins and loads of the VCO, as in benches/function.sp."""
+def stimulus(code, vcnt1, run_folder, kick=KICK, split=False):
+    """Supplies, pins and loads of the VCO, as in benches/function.sp, with TP, TN and CT brought out.
+
+    kustun_vco is written into run_folder with TP, TN and CT as ports
+    (open_vco, split as there), and a current pulse of kick volts on the
+    tank's differential capacitance comes at KICK_AT.
+    """
+    run_folder = Path(run_folder)
+    run_folder.mkdir(parents=True, exist_ok=True)
+    vco = (run_folder / "kustun_vco_open.sp").resolve()
+    vco.write_text(open_vco(split))
     bits = [(code >> bit) & 1 for bit in range(4)]
     trims = "\n".join(f"vtrim{bit}  t{bit}_src  0  {{vddd*{value}}}\n"
                       f"rtrim{bit}  t{bit}_src  trim{bit}  1k" for bit, value in enumerate(bits))
+    current = kick * TANK_DIFFERENTIAL / KICK_WIDTH
     return f"""
 .include '{ROOT}/spice/kustun_coil.sp'
-.include '{ROOT}/spice/kustun_vco.sp'
+.include '{vco}'
 .include '{ROOT}/benches/divider_load.sp'
 
 vsup    vdd_src    0      {{vdd}}
@@ -104,14 +125,14 @@ rvcnt1  vcnt1_src  vcnt1  1k
 ven     en_src     0      pwl(0 0 1n 0 1.1n {{vddd}})
 ren     en_src     en     1k
 
-xvco  vdd vddd 0 vcnt1 trim0 trim1 trim2 trim3 en outp outn det rep  kustun_vco
+xvco  vdd vddd 0 vcnt1 trim0 trim1 trim2 trim3 en outp outn det rep  tp tn ct  kustun_vco
 xdiv  vdd 0 outp outn  divider_load
 cdet  det  0  2p
 rdet  det  0  1meg
 crep  rep  0  2p
 rrep  rep  0  1meg
 
-.ic v(xvco.tp)={kick / 2:g} v(xvco.tn)={-kick / 2:g}
+ikick  tn  tp  pulse(0 {current:.4g} {KICK_AT * 1e9:g}n 20p 20p {KICK_WIDTH * 1e12:g}p)
 """
 
 
@@ -122,18 +143,18 @@ def control(stop, step):
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(xvco.tp) v(xvco.tn) v(det) v(rep) v(xvco.vcnt2) v(xvco.xfollower.src) v(xvco.xfollower.mid) v(vdd_src) i(vsup)
+save v(tp) v(tn) v(det) v(rep) v(xvco.vcnt2) v(xvco.xfollower.src) v(xvco.xfollower.mid) v(vdd_src) i(vsup)
 tran {step * 1e12:g}p {(stop + END_MARGIN) * 1e9:g}n 0 {step * 1e12:g}p
-let tank = v(xvco.tp) - v(xvco.tn)
+let tank = v(tp) - v(tn)
 wrdata tank.txt tank
-meas tran tank_high max v(xvco.tp) from={start * 1e9:g}n to={stop * 1e9:g}n
+meas tran tank_high max v(tp) from={start * 1e9:g}n to={stop * 1e9:g}n
 meas tran current   avg i(vsup) from={start * 1e9:g}n to={stop * 1e9:g}n
 meas tran det_read  avg v(det) from={read_from * 1e9:g}n to={stop * 1e9:g}n
 meas tran rep_read  avg v(rep) from={read_from * 1e9:g}n to={stop * 1e9:g}n
 meas tran vcnt2_end find v(xvco.vcnt2) at={stop * 1e9:g}n
 let source_drop = v(xvco.xfollower.src) - v(xvco.xfollower.mid)
 meas tran core_drop avg source_drop from={start * 1e9:g}n to={stop * 1e9:g}n
-let common = 0.5 * (v(xvco.tp) + v(xvco.tn))
+let common = 0.5 * (v(tp) + v(tn))
 meas tran tank_cm   avg common from={start * 1e9:g}n to={stop * 1e9:g}n
 let supply_vdd = v(vdd_src)
 meas tran run_vdd   find supply_vdd at=1n
@@ -155,13 +176,10 @@ def check_condition(result, condition):
         raise SimulationError(f"{result.log}: ran at {result['run_vdd']} V, not {condition.vdd} V")
 
 
-def transient(folder, name, code, vcnt1, condition, stop=TANK_STOP, step=FINE_STEP, kick=SETTLED_KICK):
-    """Run the VCO from enable at one code and Vcnt1, and measure its last 30 ns.
-
-    kick is the differential imbalance of the tank at enable (V).
-    """
-    body = overrides(condition) + stimulus(code, vcnt1, kick) + control(stop, step)
+def transient(folder, name, code, vcnt1, condition, stop=TANK_STOP, step=FINE_STEP):
+    """Run the VCO from enable at one code and Vcnt1, and measure its last 30 ns."""
     run_folder = Path(folder) / name
+    body = overrides(condition) + stimulus(code, vcnt1, run_folder) + control(stop, step)
     result = spice.simulate(run_folder, name, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                             body, TIME_LIMIT, outputs=("tank.txt",))
     check_condition(result, condition)
@@ -209,7 +227,7 @@ nvco    tp tn vcnt1 vcnt2 amp pn  kustun
 rpn     pn   0  1meg
 ramp    amp  0  1meg
 .model kustun kustun_vco {card}
-.ic v(tp)={SETTLED_KICK / 2:g} v(tn)={-SETTLED_KICK / 2:g}
+.ic v(tp)={KICK / 2:g} v(tn)={-KICK / 2:g}
 .control
 set num_threads=1
 set wr_vecnames
@@ -230,12 +248,14 @@ meas tran model_pn  avg v(pn)  from={window[0]:g}n to={window[1]:g}n
 
 
 # ---- independent runs side by side
-# signoff runs one bench a core, so a bench takes half of the cores for its
-# own independent runs: the last benches of a run then finish sooner, and a
-# 2-core machine is not oversubscribed by more than one run.
+# signoff counts a command bench as one job of its -j, so inside a sign-off
+# run a bench's own runs go one after another and the machine never holds
+# more simulations than cores. The sweeps outside it use every core.
 
 def workers():
-    return max(1, len(os.sched_getaffinity(0)) // 2)
+    if "SIGNOFF_DIR" in os.environ:
+        return 1
+    return len(os.sched_getaffinity(0))
 
 
 def in_parallel(calls):
@@ -314,12 +334,8 @@ NOISE_TO = 3.5e9
 
 def tank_stimulus(run_folder, code, vcnt1, condition, split):
     """The VCO with its tank ports out, EN held high and a differential AC current drive."""
-    (run_folder / "kustun_vco_open.sp").write_text(open_vco(split))
-    body = overrides(condition) + stimulus(code, vcnt1)
-    body = body.replace(f"'{ROOT}/spice/kustun_vco.sp'", f"'{run_folder / 'kustun_vco_open.sp'}'")
-    body = body.replace("en outp outn det rep  kustun_vco", "en outp outn det rep  tp tn ct  kustun_vco")
+    body = overrides(condition) + stimulus(code, vcnt1, run_folder, kick=0, split=split)
     body = body.replace("pwl(0 0 1n 0 1.1n {vddd})", "{vddd}")
-    body = re.sub(r"(?m)^\.ic .*$", "", body)
     return body + "\niac  tn  tp  dc 0  ac 1\n"
 
 

@@ -169,9 +169,9 @@ The tank amplitude of every code at every corner is shown below, on transistors 
 
 The tester trims each part once at 3.3 V and 27 C with kustun.tester.trim, which takes a read callback and
 the target reading. Its settings are in one place at the top of kustun/tester.py. The target reading is
-0.3635 V, that is eta x 0.5 V plus the DC drop of one coil half, with eta = 0.717 and 5.0 mV taken from the
-whole VCO's tt read of code 7 in the clean-clone CI run started at 07:03 UTC on 2026-12-25. Each read runs
-the steps given in the following table.
+0.29225 V, that is eta x 0.5 V plus the DC drop of one coil half, with eta = 0.5745 and 5.0 mV taken from
+the whole VCO's reading 1 us after EN at tt, 3.3 V, 27 C and code 6 (make sweep-detector, run started at
+17:12 UTC on 2026-12-25). Each read runs the steps given in the following table.
 
 ====  =========================================  ======================================================
 Step  Action                                     Wait and reason
@@ -181,7 +181,8 @@ Step  Action                                     Wait and reason
                                                  quarter of the smallest code step in 2.02, 2.30
                                                  and 1.75 us at tt, ss_cold and ff_hot
 3     EN high
-4     wait                                       1 us: the detector's hold node is 2.5% short at 100 ns
+4     wait                                       1 us: the reading 110 ns after EN is within 0.5% of
+                                                 its 1 us value at every corner (detector_settling)
 5     read REP - DET (V)                         DC reading, 10 ns average in simulation
 6     EN low
 ====  =========================================  ======================================================
@@ -225,7 +226,8 @@ VDD ramp (1 us) to the first enable   40 us           the DAC's gate filters set
 Trim code write to EN high            5 us            Vcnt2 within a quarter of a code step in 2.02,
                                                       2.30 and 1.75 us at tt, ss_cold and ff_hot
                                                       (code_settle row)
-EN high to a detector read            1 us            hold node of DET and REP
+EN high to a detector read            1 us            DET and REP within 0.5% of their final
+                                                      difference from 110 ns on (detector_settling)
 EN high to 90% of the amplitude       200 ns          start-up rows, section 4
 ====================================  ==============  =====================================================
 
@@ -262,9 +264,11 @@ Devices                           Voltage      Reason
 Level shifters and inverters      3.6 V at     they swing from VSS to VDD, so at VDD = 3.6 V their own
 of the DAC (TRIM, EN)             ff_hot       devices see the full supply; drawn at NMOS 0.6 um and PMOS
                                                0.5 um
-Detector replica current source   3.60 V       with EN low at VDD = 3.6 V (open item device_ratings)
-Enable switches' gates            up to        at ss, 3.6 V, -40 C in the crossing survey (open item
-                                  3.97 V       device_ratings, design review X9)
+Detector current sources          3.60 V       with EN low at VDD = 3.6 V, DET and REP at VSS (open item
+                                               device_ratings)
+Enable switches                   3.63 V       EN_HV stays within 10.2 mV of VDD (enable_gate rows); the
+                                               follower's switch has 3.6 V gate to body at L = 0.45 um
+                                               (open item device_ratings, design review X9)
 ================================  ===========  ===========================================================
 
 10 Behavioural model

@@ -566,3 +566,89 @@ the runs that cover them are given in the following table.
        rows' runs skip the Leeson estimate, and each block configuration has two cores. CI took 1469 s
        (run started at 11:48 UTC).
      - CI time and each bench's wall time in the README
+
+10 Findings after the model and the datasheet, and their status
+================================================================
+
+The review of d8c170e found P1 to P11. P2 and P8 to P10 are repaired here; P1, P3 to P7 and P11 belong to
+the coarse band bank, the redrawn core and the power-down pin, which are not built yet (signoff/pending).
+E1 to E4 were met while the repairs were made. The figures are from the clean-clone CI run given in the
+README unless a note or another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 12 28 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix and status
+     - Covered by
+   * - P2
+     - A clean clone ended SIGNOFF FAIL after 36.6 minutes: the function, startup, reference and crossing
+       decks passed signoff's 30-minute time-out, since CI kept about 60 simulations going on 8 cores, and
+       the run used 257 core-minutes.
+     - fails CI
+     - The configurations run one after another, each with as many jobs as cores, and every command bench
+       runs its own simulations one at a time inside signoff, so no more simulations run than cores. Trim
+       reads run at 12 ps over 101 to 111 ns after EN, and the 1.0 V confirmation at 8 ps, reusing the read
+       where the conditions are the tester's. benches/cpu_monitor.py samples every process that works for
+       the sign-off, and `make pending` prints each bench's runs, longest wall and CPU. CI took XXCI_WALLXX s
+       of wall and XXCI_CPUXX s of CPU (XXCI_RUNXX), and its longest run took XXCI_LONGESTXX.
+     - .ci/run's time line, the README's bench table
+   * - P8
+     - An enable gate reached 3.97 V at ss, 3.6 V, -40 C in the crossing survey, against the 3.3 V rating.
+     - rating
+     - The 3.97 V was across the detector's start-boost switch, which is gone. EN_HV, which then rose 0.12 V
+       above VDD through the 400 um switch's channel, has 3.9 pF of decoupling and stays within 10.2 mV of
+       VDD (enable-gate note). The detector's current sources keep 3.60 V with EN low at 3.6 V
+       (device_ratings, pending).
+     - enable_gate rows at the three corners and at ss, 3.6 V, -40 C (crossing configuration)
+   * - P9
+     - pair_conductance took its 6.6 mS from Rp of at least 190 ohm with the 400 um units; amplitude_drift
+       was swept with them; varactor_extraction quoted as = 1.28n.
+     - stale row base
+     - Rp at the lowest Vcnt1 with the drawn 200 um units is 191.9, 170.6 and 212.9 ohm at tt, ss_cold and
+       ff_hot (trim bench's open-loop runs with the 160 um pair), 183, 163 and 203 ohm with the 4.9% wiring
+       loss of P3. The rows became 6.83 mS at tt, 7.69 mS at ss_cold and 6.6 mS at every corner. The pair
+       was widened from 160 to 164 um to meet 6.6 mS at ff_hot (6.641 mS; 7.308 mS at tt, 8.006 mS at
+       ss_cold, extracted). The drift sweep on the drawn core gives -7.5% at 3.0 V, 85 C and within 4% at
+       the other five points (amplitude_drift, pending). The tool row quotes as = 1.1527n to one unit of each
+       net and 0 to the other seven.
+     - kustun_pair configuration, make sweep-drift (run started at 17:12 UTC on 2026-12-25)
+   * - P10
+     - The trim bench read REP - DET 150 ns after EN while the tester waits 1 us: 0.66% low at tt and 74%
+       high at ss_cold, so the tester's target was off on a real tester.
+     - wrong target, unsettled read
+     - The detector's start boost is gone and each pin has 80 uA; the trim bench reads at 101 to 111 ns.
+       The detector bench's reading at 110 ns is within XXDET_MAXXX% of its 1 us value at every corner. In
+       the whole VCO at each corner's trimmed code the 110 ns reading is 0.063 to 0.130% below the 1 us
+       one, and the tester's target, 0.29225 V, comes from the 1 us reading at tt (detector-settling note).
+     - detector bench, detector_settling rows, make sweep-detector (run started at 17:12 UTC)
+   * - E1
+     - Every whole-VCO deck set the tank's imbalance as an initial condition at t = 0, which dies before the
+       pair conducts, so a trim confirmation stopped on a growing envelope and the crossing start-up at ss,
+       3.0 V, 85 C had not settled at 150 ns.
+     - bench fault
+     - A charge kick 4 ns after EN: 1 mV in the start-up and function benches, 50 mV in the trim, codes and
+       model benches' whole-VCO runs. Code 0 starts in 106.3 ns at that crossing (start-imbalance note).
+     - start-up rows, crossing start-up rows
+   * - E2
+     - The EN_HV decoupling grounds the 400 um switch's gate capacitance at twice the tank frequency, which
+       raised a fixed code's amplitude 2.8% at tt and 5.6% at ss, 3.6 V, -40 C.
+     - trimmed out
+     - The trim absorbs it; the trimmed code at tt moved from 7 to 6 (enable-gate note).
+     - trim bench, amp_trim rows
+   * - E3
+     - The new detector's followers load each tank node with 26 fF against the plan's 15 fF budget.
+     - budget
+     - Kept: 11 fF a side lowers the frequency by about 0.1%, which every band row includes. The followers
+       were doubled with the pins' current, which keeps them in moderate inversion at the trough current
+       and lowers their VT mismatch; smaller followers at 80 uA were not tried (detector-settling note).
+     - band rows
+   * - E4
+     - The detector draws 176 uA at tt with EN high against 45 uA before.
+     - budget
+     - Kept: it flows only with EN high and is under 2% of the macro's supply current at tt, within the
+       power row.
+     - power row

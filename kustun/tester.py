@@ -29,14 +29,15 @@ from .errors import TrimError
 # ---- Settings ---------------------------------------------------------------
 
 # The reading target is eta x A/2 for A = 1.0 V, plus the DC drop of one
-# coil half (1.53 ohm at half the core current), which the replica on CT
-# sees and the tank followers do not. Both are the whole VCO's own, from the
-# tt read of code 7 in the clean-clone CI run started at 07:03 UTC on
-# 2026-12-25 (A = 1.0035 V, REP - DET = 0.36496 V, core current 6.58 mA):
-# eta 0.717 and 5.0 mV. The detector driven by pure sines on a DC centre tap
-# gives 0.678, and the tester must use the figure of the part as it runs.
+# coil half, which the replica on CT sees and the tank followers do not.
+# Both are the whole VCO's own, read as the tester reads, 1 us after EN, at
+# tt, 3.3 V, 27 C and code 6 (make sweep-detector, run started at 17:12 UTC
+# on 2026-12-25: A = 1.0031 V, REP - DET = 0.29319 V, CT less the tank's
+# common mode 5.05 mV): eta 0.5745 and 5.0 mV. The detector bench, with pure
+# sines on a DC centre tap, gives 0.54, and the tester must use the figure
+# of the part as it runs.
 TARGET_AMPLITUDE = 1.0
-ETA_NOMINAL      = 0.717
+ETA_NOMINAL      = 0.5745
 COIL_DROP        = 0.0050
 TARGET_READING   = ETA_NOMINAL * TARGET_AMPLITUDE / 2 + COIL_DROP
 
@@ -47,8 +48,8 @@ CODES            = 16
 # the code_settle row holds that figure to 4 us.
 CODE_WAIT        = 5e-6    # s, code written to EN raised
 
-# The detector's hold node is still 2.5% short 100 ns after EN, and the trim
-# bench reads at 150 ns. The tester waits well past both.
+# The detector's reading is within 0.2% of its final value 110 ns after EN
+# at every corner, where the trim bench reads. The tester waits well past it.
 ENABLE_WAIT      = 1e-6    # s, EN raised to the reading
 
 

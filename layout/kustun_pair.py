@@ -4,7 +4,7 @@
 import pya
 
 # ---- sizes (um)
-FINGER_W         = 20.0       # one finger of one pair device
+FINGER_W         = 20.5       # one finger of one pair device
 GATE_L           = 0.45
 FINGERS          = 8          # per device, two to a unit
 CONT             = 0.16       # PCell contact column

@@ -36,7 +36,7 @@
 .param sink_filter_l = 385u
 * core widths that the foot copies, and the fraction it copies them at
 .param follower_w    = 320u
-.param pair_w        = 160u
+.param pair_w        = 164u
 .param foot_ratio    = 0.30
 
 *---- VGS reference
@@ -268,5 +268,11 @@ xoeap ENB_HV QE     VDD VDD   sg13_hv_pmos  w=8u   l=0.5u   ng=2
 xoean ENB_HV QE     VSS VSS   sg13_hv_nmos  w=4u   l=0.6u   ng=1
 xoebp EN_HV  ENB_HV VDD VDD   sg13_hv_pmos  w=16u  l=0.5u   ng=2
 xoebn EN_HV  ENB_HV VSS VSS   sg13_hv_nmos  w=8u   l=0.6u   ng=2
+
+* EN_HV decoupling
+* The enable switch's 400 um channel couples CT's ripple at twice the tank
+* frequency into EN_HV, which the inverter alone let rise 0.12 V above VDD at
+* ss, 3.6 V, -40 C. 3.9 pF holds it near VDD and adds under 2 ns to the edge.
+xcen  EN_HV  VSS              cap_cmim      w=51u  l=51u
 
 .ends kustun_dac

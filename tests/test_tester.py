@@ -157,7 +157,7 @@ def test_every_read_is_given_the_settings():
     trim(detector, SETTINGS.target_reading)
     assert detector.settings == [SETTINGS] * 5
     assert (SETTINGS.codes, SETTINGS.code_wait, SETTINGS.enable_wait) == (16, CODE_WAIT, ENABLE_WAIT)
-    assert SETTINGS.target_reading == pytest.approx(0.3635, abs=1e-9)
+    assert SETTINGS.target_reading == pytest.approx(0.29225, abs=1e-9)
 
 
 def test_settings_must_be_sound():

@@ -8,7 +8,6 @@ temperature slopes of the band edges, the tank common mode and the junction
 margin at each supply.
 """
 import argparse
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -16,29 +15,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "benches" / "sweeps"))
 import vco_deck  # noqa: E402
+from corners import PROCESS, setup  # noqa: E402
 
-PROCESS = {
-    "tt":      ("mos_tt", "res_typ", "cap_typ", 1.2),
-    "ss_cold": ("mos_ss", "res_wcs", "cap_wcs", 1.08),
-    "ff_hot":  ("mos_ff", "res_bcs", "cap_bcs", 1.32),
-}
-CELLS = ("kustun_pair", "kustun_follower", "kustun_varactor", "kustun_dac", "kustun_detector", "kustun_buffer")
 SPAN = {"low": 1.7, "high": 0.3}
-
-
-def setup(corner, folder):
-    """Corner header and cell netlist, as the sign-off's command benches get them."""
-    mos, res, cap, _ = PROCESS[corner]
-    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(f"* {corner}\n.lib {models}/cornerMOShv.lib {mos}\n.lib {models}/cornerRES.lib {res}\n"
-                      f".lib {models}/cornerCAP.lib {cap}\n.option reltol=1e-4 method=trap rshunt=1e12\n")
-    netlist = folder / "cells.spice"
-    netlist.write_text("\n".join((ROOT / "spice" / f"{name}.sp").read_text() for name in CELLS))
-    os.environ["SIGNOFF_HEADER"] = str(header)
-    os.environ["SIGNOFF_NETLIST"] = str(netlist)
 
 
 def main():
@@ -48,12 +29,13 @@ def main():
     parser.add_argument("--vdd", type=float, nargs="+", default=[3.0, 3.6])
     parser.add_argument("--temp", type=float, nargs="+", default=[-40, 85])
     parser.add_argument("--workers", type=int, default=3)
+    parser.add_argument("--extracted", action="store_true",
+                        help="simulate the sign-off's netlist, with the pair and the follower extracted")
     parser.add_argument("--folder", default="build/sweeps/band")
     arguments = parser.parse_args()
 
     folder = Path(arguments.folder) / f"{arguments.corner}_code{arguments.code:02d}"
-    setup(arguments.corner, folder)
-    vddd = PROCESS[arguments.corner][3]
+    vddd = setup(arguments.corner, folder, arguments.extracted)
     points = [(vdd, temp, end) for vdd in arguments.vdd for temp in arguments.temp for end in SPAN]
 
     def run(point):

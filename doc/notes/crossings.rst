@@ -78,3 +78,15 @@ pending list. The pair's conductance at 85 C misses its own row's 6.6 mS at a fi
 with that row, while the whole VCO starts at every crossing. The DAC's noise at VCNT2 reaches 6.9 nV/rtHz
 with fast MOS at 3.0 V and 85 C. The budget of 4 nV/rtHz applies at CT, after the follower, and was not
 simulated at the crossings.
+
+4 After the repairs
+===================
+
+The survey above is of the circuit at d8c170e. The enable-gate figure was traced to the detector's start
+boost and to EN_HV's coupling from the 400 um enable switch (doc/notes/enable_gate.rst), and
+signoff/kustun_crossings.toml now also runs the function bench at ss_3v6_cold, where its crossing_enable_gate
+row holds EN_HV within 20 mV of VDD: 10.19 mV in the configuration's run started at 17:28 UTC on
+2026-12-25, with a largest terminal voltage of 3.60 V outside the level shifters and 3.63 V on an enable
+switch. The pair at 164 um meets its own row at ff_hot (design review P9), and the start-up rows run from a
+charge kick 4 ns after EN, since the earlier initial condition died before the pair ran
+(doc/notes/start_imbalance.rst): code 0 reaches 90% in 106.3 ns at ss_3v0_hot and 50.6 ns at tw_3v0_hot.

@@ -5,28 +5,30 @@ Amplitude detector and output buffer
 1 Design
 ========
 
-The detector (kustun_detector) has two sg13_hv_pmos followers (12/0.4 um),
-gates on TP and TN, sharing the hold node DET with a 0.2 pF cap_cmim. Each
-follower sits in its own n-well tied to its source, so DET follows the lower
-tank node plus a VSG. The replica on CT is a pair of the same followers on the
-same two current units, so REP matches DET at zero amplitude even with one
-1 Mohm tester load on each pin. An rppd-referenced current (about 25 uA, five
-reference units) is mirrored into 5 uA units of 2/2.5 um.
+The detector (kustun_detector) has two sg13_hv_pmos followers (24/0.4 um,
+ng = 4), gates on TP and TN, sharing the hold node DET with a 0.2 pF
+cap_cmim. Each follower sits in its own n-well tied to its source, so DET
+follows the lower tank node plus a VSG. The replica on CT is a pair of the
+same followers on the same current, so REP matches DET at zero amplitude
+even with one 1 Mohm tester load on each pin. An rppd-referenced current
+(about 25 uA, five reference units of 0.8/1 um) is mirrored into 80 uA on
+each pin, which slews the 2 pF tester load without a start boost.
 
-The tester load (2 pF) is slewed by a start boost. EN_HV charges an RC node
-(80 kohm of rppd on 0.6 pF) that drives four pull-up devices on DET and REP
-through a diode drop, so the boost is off about 50 ns after EN and the
-followers sink any overshoot before the read.
+The first detector had 12/0.4 um followers on two 5 uA units per pin, and an
+RC start boost pulled DET and REP up for about 50 ns after EN. It was
+replaced because its reading was not settled when the trim bench read it
+(doc/notes/detector_settling.rst). Section 2 gives the first detector's
+figures, and the note on the reading time gives the present one's.
 
 The buffer (kustun_buffer) has two sg13_hv_pmos followers (50/0.4 um, bulk on
 source) on 1.4 mA current sources mirrored from a 100 uA rppd reference. Both
-blocks draw no current with EN_HV low. ENB_HV is used only by the detector
-boost.
+blocks draw no current with EN_HV low. ENB_HV stays a port of both, as the
+plan's port list gives it, and neither uses it.
 
 2 Detector
 ==========
 
-All detector runs drive TP, TN and CT through 10 ohm from 2.44 GHz sources,
+This section is the first detector's (section 1). All its runs drive TP, TN and CT through 10 ohm from 2.44 GHz sources,
 with 2 pF and 1 Mohm on DET and REP, in scratch decks that are not part of
 the project (run_det.py). Eta is 2 (REP - DET) / A, taken over 20 cycles after 250 ns. VCM
 is 0.85, 1.0 and 0.8 V at tt, ss and ff. Eta over process at 3.3 V and 27 C
@@ -119,7 +121,8 @@ boost was made smaller than the REP boost to reduce its overshoot.
 
 **Boost too weak at ss_cold.** At 3.0 V and -40 C the two stacked thresholds
 take most of the supply, the boost stops early and DET is 80 mV short at
-150 ns. This is not fixed.
+150 ns. The boost was removed and the pins' current raised to 80 uA
+(doc/notes/detector_settling.rst).
 
 **Buffer reference.** The first reference resistor was 4 kohm, and the buffer
 drew 27 mW. It was set to 20 kohm.

@@ -29,7 +29,7 @@ The blocks are listed in the following table. Each is one hand-written SPICE sub
 
 | Block | Ports | Contents |
 |---|---|---|
-| kustun_pair | TP TN VSS | two sg13_hv_nmos of 160/0.45 um, drawn |
+| kustun_pair | TP TN VSS | two sg13_hv_nmos of 164/0.45 um, drawn |
 | kustun_follower | VDD VCNT2 CT EN_HV VSS | 320/0.45 um follower, 20 ohm rppd, NMOS enable switch, drawn |
 | kustun_varactor | TP TN VCNT1 | 16 sg13_hv_pmos units of 200/0.4 um with 1.37 um diffusions as p+/n-well junctions, ABBA BAAB BAAB ABBA, 4 dummies, drawn |
 | kustun_dac | VDD VDDD VSS TRIM0..TRIM3 EN VCNT2 EN_HV ENB_HV | VGS/rppd and constant-gm references with start-up, a constant-gm string current, a blended foot feed and a supply sink, rppd string on a replica foot, switch tree, 300 pF filter, level shifters |
@@ -115,7 +115,7 @@ figures with the rest of the run.
 
 Band coverage is judged at typical process and the tester's code (7) over supply and temperature, as given
 in the following table. band_low is out of reach once the amplitude is held for amp_trim (three attempts
-in doc/attempts/band_low.rst, design review Y1), and stays printed as unmet.
+in doc/attempts/band_low_1.rst to band_low_3.rst, design review Y1), and stays printed as unmet.
 
 | VDD, temp | f at VDD - 1.7 V (at most 2.400 GHz) | f at VDD - 0.3 V (at least 2.4835 GHz) | Junction margin (own row, at least 0 V) |
 |---|---|---|---|
@@ -176,7 +176,7 @@ Two commands do all the set-up on a fresh machine, from the project's root:
 ```
 make          # runs the whole VCO at typical and prints its figures
 make check    # runs the tests, the own layout-rule checks and the sign-off that CI runs, then prints
-              # each bench's wall time and signoff/pending
+              # each bench's wall and CPU time and signoff/pending
 ```
 
 `make layout` draws the core's GDS into build/gds (never committed) and `make model` compiles the
@@ -187,7 +187,7 @@ venv with NumPy and pytest from PyPI. Only a last line of `SIGNOFF PASS` from `s
 `SIGNOFF OPEN` means that every failure stands in signoff/pending, which lists what is not met or not built
 yet, with its reason.
 
-The tester procedure is `kustun.tester.trim(read, target)`. Its settings (target reading 0.3635 V, the 5 us
+The tester procedure is `kustun.tester.trim(read, target)`. Its settings (target reading 0.29225 V, the 5 us
 wait after a code write, the 1 us wait after EN) are at the top of kustun/tester.py, and the datasheet gives
 the procedure as a table of steps. The trim bench (benches/trim.py) runs it on transistors and confirms the
 chosen code at every corner.
@@ -196,8 +196,10 @@ Longer runs outside CI are make targets, whose results are recorded in doc/notes
 `make records` (the model's tuning curve and gain at every code and corner, and its phase-noise estimate
 against offset), `make plots RUN=path` (the datasheet's plots from a finished sign-off run and the records,
 with matplotlib from PyPI), `make sweep-vcnt2` (amplitude against Vcnt2), `make sweep-band` (band edges
-over supply and temperature) and `make sweep-drift` (a fixed code's amplitude over supply and temperature
-at typical process).
+over supply and temperature), `make sweep-drift` (a fixed code's amplitude over supply and temperature
+at typical process) and `make sweep-detector` (the whole VCO's detector reading 110 ns and 1 us after EN at
+each corner's trimmed code, from which the tester's target reading comes). The last two run on the
+sign-off's netlist, which a sign-off run of the trim or model_tank bench leaves.
 
 The sign-off runs five configurations. signoff/kustun.toml (kind models) holds every locked row on the
 whole VCO and the model, and the two planted circuit faults. signoff/kustun_pair.toml, kustun_follower.toml,
