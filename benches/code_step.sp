@@ -51,6 +51,10 @@ set num_threads=1
 * Newton from zero fails at tt and ss_cold and costs a third of a second
 * before gmin stepping, at each of the 24 operating points.
 option noopiter
+* Trapezoidal steps stopped with a timestep too small 3 ns after the step
+* from 1111 to 0000 with EN high at ss_cold; Gear steps run through, and
+* move every settling time by under 2 ns.
+option method=gear
 
 *---- steps and windows
 * Each window is over five times the slowest settling of its step at any

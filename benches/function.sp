@@ -35,13 +35,14 @@ rdet       det       0        1meg
 crep       rep       0        2p
 rrep       rep       0        1meg
 
-* 1 mV differential imbalance, 4 ns after enable
+* 1 mV differential imbalance, 9 ns after enable
 * Before EN the tank is unbiased and the coil shorts TP to TN at DC, so an
 * initial condition at t = 0 has died out long before the pair conducts.
 * The imbalance is therefore a 0.1 ns charge kick of 1 mV on the tank's
-* differential capacitance (about 2.1 pF) once the follower has begun to
-* lift CT, as the trim decks give theirs (benches/vco_deck.py, KICK_AT).
-ikick      xvco.tn   xvco.tp  pulse(0 21u 5n 20p 20p 100p)
+* differential capacitance (about 2.1 pF) once the follower has lifted CT
+* at every corner, as the trim decks give theirs (benches/vco_deck.py,
+* KICK_AT). The 9 ns count in the start-up time.
+ikick      xvco.tn   xvco.tp  pulse(0 21u 10n 20p 20p 100p)
 
 * Largest voltage between any two terminals of a MOS device outside the
 * level shifters, over the whole run from enable. Enable switches are kept

@@ -18,12 +18,13 @@ ROOT = Path(__file__).resolve().parent.parent
 # ---- timing
 # Before EN the tank has no bias, so an imbalance set at t = 0 dies within a
 # few ns, and the tank then starts from the edge of EN alone. Every run
-# here therefore puts a 50 mV kick on the tank 4 ns after EN's edge, while
-# CT rises (the start-up bench gives its 1 mV the same way). The weakest
-# trimmed points of CI's rows (3.0 V, lowest Vcnt1) then settle within 0.3%
-# of their amplitude at 80 ns over 30 to 60 ns, so a run that only measures
-# the settled tank stops at 60 ns; at ss, 3.0 V, 85 C, outside the rows, it
-# does not (doc/notes/start_imbalance.rst). A read is taken over the
+# here therefore puts a 0.3 V kick on the tank 9 ns after EN's edge, once
+# CT is up at every corner (0.95 V at ss_cold, where it is 0.28 V 4 ns
+# after EN); the start-up bench gives its 1 mV the same way. Code 0 at
+# ss_cold then moves by 0.27% over 30 to 60 ns, against 2.05% for a 50 mV
+# kick 4 ns after EN, so a run that only measures the settled tank stops
+# at 60 ns; at ss, 3.0 V, 85 C, outside the rows, the slowest point does
+# not settle by then (doc/notes/start_imbalance.rst). A read is taken over the
 # 10 ns up to 110 ns after EN, where the detector bench (detector.sp, same
 # read window) holds the reading within 0.5% of the tester's, taken 1 us
 # after EN.
@@ -32,8 +33,8 @@ READ_STOP = 111e-9
 TANK_STOP = 61e-9
 WINDOW = 30e-9
 READ_WINDOW = 10e-9
-KICK = 50e-3
-KICK_AT = 5e-9
+KICK = 0.3
+KICK_AT = 10e-9
 KICK_WIDTH = 0.1e-9
 
 # half of one side's tank capacitance, which the kick current charges

@@ -630,8 +630,10 @@ README unless a note or another run is named.
        pair conducts, so a trim confirmation stopped on a growing envelope and the crossing start-up at ss,
        3.0 V, 85 C had not settled at 150 ns.
      - bench fault
-     - A charge kick 4 ns after EN: 1 mV in the start-up and function benches, 50 mV in the trim, codes and
-       model benches' whole-VCO runs. Code 0 starts in 106.3 ns at that crossing (start-imbalance note).
+     - A charge kick 9 ns after EN, once CT is up at every corner: 1 mV in the start-up and function
+       benches, 0.3 V in the trim, codes and model benches' whole-VCO runs. A first kick 4 ns after EN came
+       while CT was still rising and left code 0 at ss_cold unsettled in a CI run. Code 0 starts in 74.7 ns
+       at that crossing (start-imbalance note).
      - start-up rows, crossing start-up rows
    * - E2
      - The EN_HV decoupling grounds the 400 um switch's gate capacitance at twice the tank frequency, which

@@ -85,8 +85,9 @@ simulated at the crossings.
 The survey above is of the circuit at d8c170e. The enable-gate figure was traced to the detector's start
 boost and to EN_HV's coupling from the 400 um enable switch (doc/notes/enable_gate.rst), and
 signoff/kustun_crossings.toml now also runs the function bench at ss_3v6_cold, where its crossing_enable_gate
-row holds EN_HV within 20 mV of VDD: 10.19 mV in the configuration's run started at 17:28 UTC on
+row holds EN_HV within 20 mV of VDD: 10.19 mV in the configuration's run started at 18:32 UTC on
 2026-12-25, with a largest terminal voltage of 3.60 V outside the level shifters and 3.63 V on an enable
 switch. The pair at 164 um meets its own row at ff_hot (design review P9), and the start-up rows run from a
-charge kick 4 ns after EN, since the earlier initial condition died before the pair ran
-(doc/notes/start_imbalance.rst): code 0 reaches 90% in 106.3 ns at ss_3v0_hot and 50.6 ns at tw_3v0_hot.
+charge kick 9 ns after EN, since the earlier initial condition died before the pair ran
+(doc/notes/start_imbalance.rst): code 0 reaches 90% in 74.7 ns at ss_3v0_hot and 45.2 ns at tw_3v0_hot
+in the same run.
