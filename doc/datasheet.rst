@@ -35,8 +35,8 @@ Every figure in this datasheet names its source. "Transistors" means the whole V
 pair and the follower as extracted from their layout (capacitance only), and the DAC, detector, buffer and
 varactor bank as schematics with junction areas, the bank carrying the wiring that its own extraction finds
 as estimated loads. "Model" means the Verilog-A model of section 10 with its parameters from block runs at
-the same corner. Unless stated, a figure comes from the clean-clone CI run started at 11:48 UTC on
-2026-12-25 on commit 4a7a278 (`.ci/run`), called the CI run below.
+the same corner. Unless stated, a figure comes from the clean-clone CI run started at 18:44 UTC on
+2026-12-25 on commit 539c8bc (`.ci/run`), called the CI run below.
 
 2 Pins
 ======
@@ -84,34 +84,36 @@ The corners of the specification are tt (3.3 V, 27 C), ss_cold (slow MOS, worst-
 =================
 
 The specification's rows are given in the following table, on transistors at Vcnt1 = VDD - 1.0 V and the
-trimmed code unless stated. The trimmed code is 7 at tt, 11 at ss_cold and 3 at ff_hot.
+trimmed code unless stated. The trimmed code is 6 at tt, 10 at ss_cold and 2 at ff_hot.
 
 .. csv-table::
    :header: "Row", "Limit", "tt", "ss_cold", "ff_hot", "Source"
    :widths: 34, 18, 12, 12, 12, 12
 
-   "Frequency, mid code", "2.318 to 2.562 GHz at tt, 2.196 to 2.684 GHz", "2.4824 GHz", "2.3932 GHz", "2.5578 GHz", "transistors"
-   "Swing at the divider input, mid code", "at least 0.3 V", "0.799 V", "0.580 V", "0.898 V", "transistors"
-   "Power at 3.3 V, mid code", "at most 65 mW", "44.0 mW", "", "", "transistors"
+   "Frequency, mid code", "2.318 to 2.562 GHz at tt, 2.196 to 2.684 GHz", "2.4720 GHz", "2.3863 GHz", "2.5466 GHz", "transistors"
+   "Swing at the divider input, mid code", "at least 0.3 V", "0.827 V", "0.628 V", "0.911 V", "transistors"
+   "Power at 3.3 V, mid code", "at most 65 mW", "44.8 mW", "", "", "transistors"
    "Standby current from VDD, EN low (reported)", "", "2.66 mA", "2.23 mA", "3.15 mA", "transistors"
-   "Start-up to 90%, lowest code", "at most 200 ns", "22.2 ns", "45.5 ns", "17.5 ns", "transistors"
-   "Start-up to 90%, highest code", "at most 200 ns", "10.5 ns", "17.6 ns", "8.9 ns", "transistors"
-   "Weakest code's amplitude", "at least 0.2 V", "0.760 V", "0.511 V", "0.907 V", "transistors"
+   "EN_HV above VDD over the run (own row)", "-50 to 20 mV", "12.1 mV", "9.8 mV", "10.1 mV", "transistors"
+   "Start-up to 90%, lowest code", "at most 200 ns", "28.6 ns", "36.3 ns", "24.6 ns", "transistors"
+   "Start-up to 90%, highest code", "at most 200 ns", "17.7 ns", "20.4 ns", "15.7 ns", "transistors"
+   "Weakest code's amplitude", "at least 0.2 V", "0.798 V", "0.546 V", "0.927 V", "transistors"
    "Reference after a 1 us VDD ramp", "at most 5 us", "0.218 us", "0.215 us", "0.216 us", "transistors"
-   "Reference from zero current (own row)", "at most 5 us", "0.447 us", "0.575 us", "0.401 us", "transistors"
+   "Reference from zero current (own row)", "at most 5 us", "0.447 us", "0.575 us", "0.399 us", "transistors"
    "Vcnt2 within 2 mV after the ramp (own row)", "at most 40 us", "25.6 us", "29.1 us", "22.3 us", "transistors"
    "Code write to Vcnt2 settled (own row)", "at most 4 us", "2.02 us", "2.30 us", "1.75 us", "transistors"
-   "Amplitude error after trim", "at most 10%", "0.35%", "7.20%", "0.71%", "transistors"
+   "Detector reading at 110 ns against 1 us (own rows)", "at most 0.5%", "0.005%", "0.011%; 0.001% at 3.3 V, 27 C", "0.006%; 0.005% at 3.3 V, 27 C", "detector bench"
+   "Amplitude error after trim", "at most 10%", "0.10%", "6.11%", "1.58%", "transistors"
    "Target within the code range (own row)", "0", "0", "0", "0", "transistors"
-   "Amplitude at mid code before trim", "reported", "1.040 V", "0.838 V", "1.157 V", "transistors"
-   "Current-limited regime", "at least 0.5", "0.960", "1.016", "0.880", "transistors"
-   "Junction margin, trimmed", "at least 0 V", "0.337 V", "0.028 V", "0.670 V", "transistors"
-   "HD3, trimmed, worst over Vcnt1", "at most -30 dBc", "-44.5 dBc", "-44.5 dBc", "-43.2 dBc", "transistors"
-   "Tuning range from Vcnt1", "at least 6%", "7.75%", "9.96%", "6.28%", "transistors"
-   "Phase noise at 1 MHz, Leeson estimate, worst over Vcnt1", "at most -115 dBc/Hz", "-124.5 dBc/Hz", "-124.3 dBc/Hz", "-123.8 dBc/Hz", "transistors"
-   "Model agreement, mid code (model against transistors)", "at most 1%", "0.80%", "", "", "model"
-   "Model amplitude, mid code (own row, model)", "0.9 to 1.1 V", "1.028 V", "", "", "model"
-   "Model tuning range, mid code (model, reported)", "", "7.33%", "9.38%", "6.15%", "model"
+   "Amplitude at mid code before trim", "reported", "1.076 V", "0.885 V", "1.177 V", "transistors"
+   "Current-limited regime", "at least 0.5", "0.954", "1.007", "0.870", "transistors"
+   "Junction margin, trimmed", "at least 0 V", "0.334 V", "0.024 V", "0.670 V", "transistors"
+   "HD3, trimmed, worst over Vcnt1", "at most -30 dBc", "-49.1 dBc", "-48.6 dBc", "-45.1 dBc", "transistors"
+   "Tuning range from Vcnt1", "at least 6%", "7.62%", "9.72%", "6.20%", "transistors"
+   "Phase noise at 1 MHz, Leeson estimate, worst over Vcnt1", "at most -115 dBc/Hz", "-124.52 dBc/Hz", "-124.45 dBc/Hz", "-123.78 dBc/Hz", "transistors"
+   "Model agreement, mid code (model against transistors)", "at most 1%", "0.78%", "", "", "model"
+   "Model amplitude, mid code (own row, model)", "0.9 to 1.1 V", "1.030 V", "", "", "model"
+   "Model tuning range, mid code (model, reported)", "", "7.24%", "9.27%", "6.08%", "model"
 
 The band rows are judged at typical process and the tester's code over supply and temperature, as given in
 the following table. band_low is out of reach once the amplitude is held for the trim row, and stays
@@ -121,20 +123,20 @@ printed as unmet (three attempts, design review Y1).
    :header: "VDD, temp", "f at VDD - 1.7 V (at most 2.400 GHz)", "f at VDD - 0.3 V (at least 2.4835 GHz)", "Junction margin (at least 0 V)"
    :widths: 16, 28, 28, 28
 
-   "3.0 V, -40 C", "2.3355 GHz", "2.5503 GHz", "0.091 V"
-   "3.0 V, 85 C", "2.2600 GHz", "2.5089 GHz", "0.042 V"
-   "3.6 V, -40 C", "2.4531 GHz, missed", "2.6099 GHz", "0.687 V"
-   "3.6 V, 85 C", "2.3995 GHz", "2.5722 GHz", "0.603 V"
+   "3.0 V, -40 C", "2.3305 GHz", "2.5398 GHz", "0.080 V"
+   "3.0 V, 85 C", "2.2575 GHz", "2.5006 GHz", "0.048 V"
+   "3.6 V, -40 C", "2.4448 GHz, missed", "2.5981 GHz", "0.675 V"
+   "3.6 V, 85 C", "2.3934 GHz", "2.5628 GHz", "0.608 V"
 
-The band's offset from its centre (2441.75 MHz) at slow and fast process is -73.2 MHz at ss_cold and
-+112.8 MHz at ff_hot. Before trim, the mid code (8) gives 1.040, 0.838 and 1.157 V of tank amplitude at the
-three corners, and 1.004 to 1.075 V over 10 mismatch samples at tt.
+The band's offset from its centre (2441.75 MHz) at slow and fast process is -79.0 MHz at ss_cold and
++103.2 MHz at ff_hot. Before trim, the mid code (8) gives 1.076, 0.885 and 1.177 V of tank amplitude at the
+three corners, and 1.049 to 1.112 V over 10 mismatch samples at tt.
 
 5 Tuning
 ========
 
 The frequency against Vcnt1 at every corner is shown below at the mid code, from the model (make records,
-run in the CI run's clean clone from 12:14 UTC on 2026-12-25, called the records run below) with the
+run in the CI run's clean clone from 19:02 UTC on 2026-12-25, called the records run below) with the
 transistors' points at tt from the CI run's model bench.
 
 .. image:: figures/frequency_vcnt1.png
@@ -148,14 +150,14 @@ its 1,392 tuning points and 30 phase-noise points ran with no failed point.
    :header: "Corner", "Code", "f at VDD - 1.7 V", "f at VDD - 0.3 V", "Tuning", "Gain (MHz/V)"
    :widths: 14, 8, 18, 18, 10, 16
 
-   "tt", "8", "2.3593 GHz", "2.5391 GHz", "7.34%", "92 to 187"
-   "tt", "7", "2.3602 GHz", "2.5400 GHz", "7.34%", "92 to 187"
-   "ss_cold", "8", "2.2458 GHz", "2.4673 GHz", "9.40%", "104 to 251"
-   "ss_cold", "11", "2.2487 GHz", "2.4661 GHz", "9.23%", "103 to 253"
-   "ff_hot", "8", "2.4534 GHz", "2.6093 GHz", "6.16%", "83 to 154"
-   "ff_hot", "3", "2.4602 GHz", "2.6144 GHz", "6.08%", "82 to 152"
+   "tt", "8", "2.3514 GHz", "2.5285 GHz", "7.26%", "90 to 184"
+   "tt", "6", "2.3530 GHz", "2.5301 GHz", "7.25%", "90 to 185"
+   "ss_cold", "8", "2.2398 GHz", "2.4579 GHz", "9.28%", "102 to 247"
+   "ss_cold", "10", "2.2417 GHz", "2.4572 GHz", "9.17%", "101 to 250"
+   "ff_hot", "8", "2.4438 GHz", "2.5972 GHz", "6.09%", "82 to 151"
+   "ff_hot", "2", "2.4514 GHz", "2.6030 GHz", "6.00%", "81 to 149"
 
-The model reads 0.4 to 0.8% below the transistors at tt (section 10), so its band edges are that much low.
+The model reads 0.5 to 0.8% below the transistors at tt (section 10), so its band edges are that much low.
 
 The junctions see Vcnt1 - VCM, so the noise of Vcnt2 at CT frequency-modulates the carrier through
 df/dVCM. The trim bench prints this term beside the Leeson estimate.
@@ -201,17 +203,20 @@ is trimmed as if they rose. The DAC's taps are monotonic by construction (each t
 the one below), so this needs a fault in the string or the switch tree, and the trim does not find such a
 fault.
 
-After trim, the amplitude at VDD - 1.0 V is within 0.35, 7.20 and 0.71% of 1.0 V at the three corners and
-within 0.19 to 1.81% over 10 mismatch samples at tt. At a fixed code the amplitude moves across the Vcnt1 span,
-because the coil's parallel resistance grows as f squared and the bank's loss falls as Vcnt1 rises. At tt
-the trimmed code reads -17.8% and +10.6%, and at ss_cold -27.6% and +18.4%, at the ends of the span.
+After trim, the amplitude at VDD - 1.0 V is within 0.10, 6.11 and 1.58% of 1.0 V at the three corners and
+within 0.03 to 2.75% over 10 mismatch samples at tt. At ss_cold the two codes nearest the target read 1.8%
+below and 5.8% above it, so the trim lands 6.11% low there. At a fixed code the amplitude moves across the
+Vcnt1 span, because the coil's parallel resistance grows as f squared and the bank's loss falls as Vcnt1
+rises. At tt the trimmed code reads -17.6% and +10.2%, and at ss_cold -28.0% and +18.0%, at the ends of the
+span.
 
 7 Start-up, enable and standby
 ==============================
 
 The start-up of the lowest code at tt after EN rises at 1 ns is shown below (CI run, startup bench). The
-lowest code reaches 90% of its final amplitude in 22.2, 45.5 and 17.5 ns and the highest in 10.5, 17.6 and
-8.9 ns at tt, ss_cold and ff_hot.
+tank's 1 mV imbalance is a charge kick 9 ns after EN, once CT is up (doc/notes/start_imbalance.rst), and
+those 9 ns count in the figures. The lowest code reaches 90% of its final amplitude in 28.6, 36.3 and
+24.6 ns and the highest in 17.7, 20.4 and 15.7 ns at tt, ss_cold and ff_hot.
 
 .. image:: figures/startup.png
 
@@ -240,10 +245,11 @@ at tt (doc/notes/dac.rst). VDDD feeds only the static inputs of the level shifte
 8 Phase noise
 =============
 
-The Leeson estimate of the transistors at 1 MHz, worst over Vcnt1 at the trimmed code, is -124.5, -124.3
-and -123.8 dBc/Hz at tt, ss_cold and ff_hot (trim bench). It joins the transient amplitude, the loaded tank's Rp and QL from an
-AC sweep with the pair's loop opened, and the device noise factor from .noise at the switching bias. The
-frequency modulation by the noise of Vcnt2 is a separate term, -134.5 dBc/Hz at the same point, and the
+The Leeson estimate of the transistors at 1 MHz, worst over Vcnt1 at the trimmed code, is -124.52,
+-124.45 and -123.78 dBc/Hz at tt, ss_cold and ff_hot (trim bench). It joins the transient amplitude, the
+loaded tank's Rp and QL from an AC sweep with the pair's loop opened, and the device noise factor from
+.noise at the switching bias. The
+frequency modulation by the noise of Vcnt2 is a separate term, -134.7 dBc/Hz at the same point, and the
 sum of both is -124.1 dBc/Hz at tt.
 
 The model's estimate against offset at tt and the mid code is shown below (records run). It is an estimate
@@ -266,7 +272,7 @@ of the DAC (TRIM, EN)             ff_hot       devices see the full supply; draw
                                                0.5 um
 Detector current sources          3.60 V       with EN low at VDD = 3.6 V, DET and REP at VSS (open item
                                                device_ratings)
-Enable switches                   3.63 V       EN_HV stays within 10.2 mV of VDD (enable_gate rows); the
+Enable switches                   3.63 V       EN_HV stays within 12.1 mV of VDD (enable_gate rows); the
                                                follower's switch has 3.6 V gate to body at L = 0.45 um
                                                (open item device_ratings, design review X9)
 ================================  ===========  ===========================================================
@@ -290,15 +296,17 @@ table (CI run, model bench).
    :header: "Vcnt1 (V)", "f model (GHz)", "f transistors (GHz)", "Error", "A model (V)", "A transistors (V)", "L(1 MHz) model", "L(1 MHz) transistors"
    :widths: 10, 12, 14, 9, 11, 14, 15, 15
 
-   "1.60", "2.3572", "2.3672", "-0.42%", "0.897", "0.866", "-125.0 dBc/Hz", "-124.8 dBc/Hz"
-   "1.95", "2.4159", "2.4303", "-0.59%", "0.971", "0.967", "-125.5 dBc/Hz", "-125.5 dBc/Hz"
-   "2.30", "2.4631", "2.4802", "-0.69%", "1.028", "1.041", "-125.9 dBc/Hz", "-125.8 dBc/Hz"
-   "2.65", "2.5026", "2.5216", "-0.76%", "1.072", "1.098", "-126.2 dBc/Hz", "-126.1 dBc/Hz"
-   "3.00", "2.5366", "2.5569", "-0.80%", "1.109", "1.143", "-126.4 dBc/Hz", "-126.2 dBc/Hz"
+   "1.60", "2.3493", "2.3605", "-0.48%", "0.902", "0.909", "-125.1 dBc/Hz", "-125.3 dBc/Hz"
+   "1.95", "2.4071", "2.4218", "-0.61%", "0.975", "1.005", "-125.6 dBc/Hz", "-125.8 dBc/Hz"
+   "2.30", "2.4536", "2.4705", "-0.69%", "1.030", "1.074", "-125.9 dBc/Hz", "-126.1 dBc/Hz"
+   "2.65", "2.4924", "2.5110", "-0.74%", "1.074", "1.127", "-126.2 dBc/Hz", "-126.3 dBc/Hz"
+   "3.00", "2.5259", "2.5456", "-0.78%", "1.111", "1.169", "-126.4 dBc/Hz", "-126.4 dBc/Hz"
 
 The phase-noise columns are both Leeson estimates, the model's from its own tank and the transistors' from
-the open-loop tank at each point. The largest frequency error is 0.80% at VDD - 0.3 V against the
-specification's 1%. The model reads low at every point, by more as Vcnt1 rises, mostly because the pair's
+the open-loop tank at each point. The largest frequency error is 0.78% at VDD - 0.3 V against the
+specification's 1%. The model's amplitude reads 0.8 to 5.0% below the transistors', more as Vcnt1 rises.
+The cause has not been isolated: the EN_HV decoupling raised the transistors' amplitude at a fixed code by
+2.8% at tt through CT's ripple (doc/notes/enable_gate.rst), and the model has no such term. The model reads low at every point, by more as Vcnt1 rises, mostly because the pair's
 capacitance falls with the swing while the model's fixed capacitance does not (doc/notes/model.rst).
 
 11 Layout
@@ -314,14 +322,14 @@ the built GDS. Every drawn block has no DRC violation and matches its schematic 
 
 The items that are not met or not built are listed in signoff/pending, each with its reason. They are:
 
-- band_low, out of reach: f at VDD - 1.7 V is 2.4531 GHz at tt, 3.6 V, -40 C against at most 2.400 GHz,
-- the pair's own negative-conductance row at a fixed 5 mA, 6.57 mS at ff_hot against 6.6 mS,
-- the varactor bank's extraction (a tool item: the bank is simulated as its schematic with its extracted
-  wiring),
-- the fixed code's amplitude drift at 3.0 V, 85 C (-5.3% against the plan's 4%),
+- band_low, out of reach: f at VDD - 1.7 V is 2.4448 GHz at tt, 3.6 V, -40 C against at most 2.400 GHz,
+- the varactor bank's extraction and its ratio row (tool items: the bank is simulated as its schematic
+  with its extracted wiring),
+- the fixed code's amplitude drift at 3.0 V, 85 C (-7.5% against the plan's 4%, make sweep-drift run
+  started at 17:12 UTC on 2026-12-25),
 - the device ratings of section 9 outside the level shifters,
-- the detector's settling at ss_cold, 3.0 V, -40 C,
-- the switched-capacitor coarse band bank.
+- the switched-capacitor coarse band bank, the power-down pin, and the layout of every block outside the
+  core and of the assembled macro.
 
 The IP has no synthesised logic, because the trim pins drive the DAC's level shifters directly and EN
 drives its own. The specification's logic items (a self-checking bench around the model, a reset test in

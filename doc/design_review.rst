@@ -435,8 +435,8 @@ Vcnt1 = VDD - 1.0 V, and add the extracted wiring of the blocks as loads.
 =====================================================
 
 The review of the landed first circuit found W1 to W8. Their fixes and the runs that cover them are given
-in the following table. The figures are from the clean-clone CI run given in the README unless a note or
-another run is named.
+in the following table. The figures are from the clean-clone CI run started at 11:48 UTC on 2026-12-25
+(commit 4a7a278) unless a note or another run is named; section 10 gives what has changed since.
 
 .. list-table::
    :header-rows: 1
@@ -452,7 +452,8 @@ another run is named.
        at ss_cold (16.7%) and ff_hot (12.7%).
      - fails amp_trim
      - Three DAC currents (X1). amp_trim met at every corner. The fixed code's drift at tt is within 4% at
-       five of six points and -5.3% at 3.0 V and 85 C (400 um units), listed as amplitude_drift.
+       five of six points and -5.3% at 3.0 V and 85 C (400 um units), listed as amplitude_drift; -7.5% on the
+       drawn core (P9).
      - trim bench, make sweep-drift, amplitude-temperature note
    * - W2
      - Junction margin -0.079 V at ss_cold and -0.006 V at tt, 3.0 V, -40 C.
@@ -500,7 +501,8 @@ another run is named.
 
 W9 to W11 belong to the work that adds the model, finishes the tester procedure and writes the datasheet.
 M1 and M2 were met while the model was made, and C1 when the whole of it first ran in CI. Their fixes and
-the runs that cover them are given in the following table.
+the runs that cover them are given in the following table, with figures from the clean-clone CI run
+started at 11:48 UTC on 2026-12-25 unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -552,8 +554,9 @@ the runs that cover them are given in the following table.
        most of the tank's loss besides the coil and falls with Vcnt1, so the model's amplitude was flatter
        than the transistors' across Vcnt1.
      - model figure off
-     - The bank's series resistance is fitted from its AC run and put in the model. The amplitude follows
-       the transistors within 4% and the Leeson estimate within 0.2 dB at tt.
+     - The bank's series resistance is fitted from its AC run and put in the model. The amplitude followed
+       the transistors within 4% and the Leeson estimate within 0.2 dB at tt. In the CI run started at
+       18:44 UTC the amplitude reads 0.8 to 5.0% low and the estimate within 0.21 dB (datasheet, section 10).
      - model bench, amplitude and estimate beside the transistors'
    * - C1
      - With the model, code-step and model_tank benches and the two planted faults added, CI took 2296 s on
@@ -572,8 +575,8 @@ the runs that cover them are given in the following table.
 
 The review of d8c170e found P1 to P11. P2 and P8 to P10 are repaired here; P1, P3 to P7 and P11 belong to
 the coarse band bank, the redrawn core and the power-down pin, which are not built yet (signoff/pending).
-E1 to E4 were met while the repairs were made. The figures are from the clean-clone CI run given in the
-README unless a note or another run is named.
+E1 to E4 were met while the repairs were made. The figures are from the clean-clone CI run started at
+18:44 UTC on 2026-12-25 (commit 539c8bc, given in the README) unless a note or another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -593,14 +596,15 @@ README unless a note or another run is named.
        runs its own simulations one at a time inside signoff, so no more simulations run than cores. Trim
        reads run at 12 ps over 101 to 111 ns after EN, and the 1.0 V confirmation at 8 ps, reusing the read
        where the conditions are the tester's. benches/cpu_monitor.py samples every process that works for
-       the sign-off, and `make pending` prints each bench's runs, longest wall and CPU. CI took XXCI_WALLXX s
-       of wall and XXCI_CPUXX s of CPU (XXCI_RUNXX), and its longest run took XXCI_LONGESTXX.
+       the sign-off, and `make pending` prints each bench's runs, longest wall and CPU. CI took 1039 s
+       of wall and 5928 s of CPU (clean-clone run started at 18:44 UTC on 2026-12-25), and its longest run,
+       a corner of the codes bench, took 315 s of its 60-minute time-out.
      - .ci/run's time line, the README's bench table
    * - P8
      - An enable gate reached 3.97 V at ss, 3.6 V, -40 C in the crossing survey, against the 3.3 V rating.
      - rating
      - The 3.97 V was across the detector's start-boost switch, which is gone. EN_HV, which then rose 0.12 V
-       above VDD through the 400 um switch's channel, has 3.9 pF of decoupling and stays within 10.2 mV of
+       above VDD through the 400 um switch's channel, has 3.9 pF of decoupling and stays within 12.1 mV of
        VDD (enable-gate note). The detector's current sources keep 3.60 V with EN low at 3.6 V
        (device_ratings, pending).
      - enable_gate rows at the three corners and at ss, 3.6 V, -40 C (crossing configuration)
@@ -621,7 +625,7 @@ README unless a note or another run is named.
        high at ss_cold, so the tester's target was off on a real tester.
      - wrong target, unsettled read
      - The detector's start boost is gone and each pin has 80 uA; the trim bench reads at 101 to 111 ns.
-       The detector bench's reading at 110 ns is within XXDET_MAXXX% of its 1 us value at every corner. In
+       The detector bench's reading at 110 ns is within 0.011% of its 1 us value at every corner. In
        the whole VCO at each corner's trimmed code the 110 ns reading is 0.063 to 0.130% below the 1 us
        one, and the tester's target, 0.29225 V, comes from the 1 us reading at tt (detector-settling note).
      - detector bench, detector_settling rows, make sweep-detector (run started at 17:12 UTC)

@@ -53,8 +53,7 @@ tighter corner.
 2 Drift at typical process
 ==========================
 
-The drift sweep was run with the 400/0.4 um varactor units that the bank had then, and was not repeated
-with the 200 um units. It ran the whole VCO on the schematic at
+The first drift sweep was run with the 400/0.4 um varactor units that the bank had then. It ran the whole VCO on the schematic at
 tt and code 8, the code that the trim bench chose at
 tt, at Vcnt1 = VDD - 1.0 V (benches/sweeps/drift_sweep.py --code 8, started at 06:15 UTC on 2026-12-25,
 111 ns from enable, 3 workers, about 5 minutes). The results are given in the following table.
@@ -76,14 +75,36 @@ The same sweep at code 7 (0.9913 V at 3.3 V, 27 C, started at 05:40 UTC) gave -0
 the four outer points. The drift budget of 4% is met at five of the six points away from the trimming
 point and missed at 3.0 V and 85 C.
 
+The sweep was repeated on the drawn core: the 200/0.4 um varactor units, the 164 um pair, the detector
+without its start boost and the EN_HV decoupling, with the pair and the follower extracted as the sign-off
+simulates them (make sweep-drift, code 6, the trimmed code at tt, started at 17:12 UTC on 2026-12-25). The
+results are given in the following table.
+
+=============  ==========  ===========  ===========
+VDD, temp      A (V)       Deviation    Vcnt2 (V)
+=============  ==========  ===========  ===========
+3.3 V, 27 C    1.0011      0            2.1714
+3.0 V, -40 C   1.0017      +0.06%       2.1299
+3.0 V, 27 C    0.9801      -2.09%       2.2075
+3.0 V, 85 C    0.9264      -7.46%       2.2788
+3.6 V, -40 C   0.9925      -0.86%       2.0564
+3.6 V, 27 C    1.0022      +0.11%       2.1341
+3.6 V, 85 C    0.9766      -2.44%       2.2058
+=============  ==========  ===========  ===========
+
+The drift is within 4% at five of the six points and -7.46% at 3.0 V and 85 C, worse than with the
+400 um units (-5.28%). The cause was not isolated. The 200 um units' tank has the lower Rp (192 against
+207 ohm at tt), so the core needs more current for 1.0 V, and the same shortfall of the DAC's temperature
+slope would then be a larger share of it.
+
 3 Trim at the corners
 =====================
 
 The figures in this section come from the 400 um units, like the sweep. With the 200/0.4 um units and
 the drawn core's wiring, `signoff sim signoff/kustun.toml trim` at ss_cold and ff_hot (started at 06:24
 UTC on 2026-12-25) chose codes 11 and 3 and gave 7.25% and 0.74%, a junction margin of +0.030 V at
-ss_cold and a tuning range of 6.29% at ff_hot. The tt figures of that design are those of the CI run in
-the README.
+ss_cold and a tuning range of 6.29% at ff_hot. The tt figures of that design are those of the CI run
+started at 11:48 UTC on 2026-12-25.
 
 The trim bench (benches/trim.py) ran at tt, ss_cold and ff_hot between 05:46 and 06:15 UTC on 2026-12-25,
 on the header and netlist that the sign-off had generated for the trim bench at 05:13 UTC (extracted pair,
@@ -144,7 +165,7 @@ Start-up band of the constant-gm loop
 5 Open points
 =============
 
-The fixed-code drift at tt misses the 4% budget at 3.0 V and 85 C (-5.4%). Closing it needs a supply
+The fixed-code drift at tt misses the 4% budget at 3.0 V and 85 C (-7.46% on the drawn core, section 2). Closing it needs a supply
 slope that scales with absolute temperature (the need goes as about T), for example a sink whose current
 is the supply-dependent current times the constant-gm current over the VGS/R current, and a curvature
 term for the temperature need. The drift was not swept at ss or ff process. The supply and temperature

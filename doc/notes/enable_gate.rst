@@ -25,10 +25,11 @@ Two causes were found in whole-VCO function runs at that crossing.
 =====
 
 EN_HV has 3.9 pF of cap_cmim to VSS beside its inverter (spice/kustun_dac.sp), which holds it within
-10.2 mV of VDD and adds under 2 ns to its edge. The function bench prints en_over_vdd_mv, the largest rise
+12.1 mV of VDD and adds under 2 ns to its edge. The function bench prints en_over_vdd_mv, the largest rise
 of EN_HV above VDD over the run, and the enable_gate rows hold it between -50 and +20 mV at the three
-corners and at ss, 3.6 V, -40 C (signoff/kustun_crossings.toml). In the runs of this change it was 10.14 mV
-at ff_hot (function bench at ff_hot) and 10.19 mV at ss, 3.6 V, -40 C (crossing configuration).
+corners and at ss, 3.6 V, -40 C (signoff/kustun_crossings.toml). In the clean-clone CI run started at
+18:44 UTC on 2026-12-25 it was 12.05, 9.79 and 10.14 mV at tt, ss_cold and ff_hot, and 10.19 mV at ss,
+3.6 V, -40 C.
 
 4 Side effect
 =============

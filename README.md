@@ -58,7 +58,7 @@ the extraction (capacitance only) and one row on the block alone.
 
 | Block | Size (um) | Matching | Configuration and row |
 |---|---|---|---|
-| kustun_pair | 32.1 x 25.0 | 8 units of 2 fingers, ABBABAAB, dummies at both ends, TN drawn as TP turned 180 degrees | signoff/kustun_pair.toml, negative conductance at 5 mA |
+| kustun_pair | 32.6 x 25.0 | 8 units of 2 fingers, ABBABAAB, dummies at both ends, TN drawn as TP turned 180 degrees | signoff/kustun_pair.toml, negative conductance at 5 mA |
 | kustun_follower | 37.1 x 63.3 | follower, source resistor and enable switch stacked on the current path | signoff/kustun_follower.toml, CT resistance at 3 and 9 mA |
 | kustun_varactor | 129.4 x 210.3 | one line of 20 strips, ntap1 between strips, fed at four heights from TopMetal2 bars | signoff/kustun_varactor.toml, capacitance ratio over Vcnt1, and the planted layout fault |
 | kustun_core | 169.4 x 305.7 | TP and TN mirrored about the core's axis, coil ports on one edge | signoff/kustun_core.toml, TP/TN route imbalance |
@@ -73,61 +73,63 @@ doc/notes/tank_straps.rst and the design review (W8).
 
 ## 2 Results
 
-The figures below come from the CI run on a clean clone started at 11:48 UTC on 2026-12-25, on commit
-4a7a278 (`.ci/run`, which ran `make check`). Every figure of the main configuration is from the whole VCO
-with the pair and the follower extracted (capacitance only) and the DAC, detector, buffer and varactor bank
-schematic, the bank with its drawn wiring as estimated loads (section 1.1), except the three rows marked
-as the model's. signoff prints such a figure as "on the schematic", since part of the circuit is. The main
-run ended `SIGNOFF OPEN`, so every row that failed stands in signoff/pending. The specification's rows are
-given in the following table, at mid Vcnt1 (VDD - 1.0 V) unless stated. The datasheet gives the same
-figures with the rest of the run.
+The figures below come from the CI run on a clean clone started at 18:44 UTC on 2026-12-25, on commit
+539c8bc (`.ci/run`, which ran `make check`, with an empty HOME on this 8-core machine). Every figure of the
+main configuration is from the whole VCO with the pair and the follower extracted (capacitance only) and
+the DAC, detector, buffer and varactor bank schematic, the bank with its drawn wiring as estimated loads
+(section 1.1), except the three rows marked as the model's. signoff prints such a figure as "on the
+schematic", since part of the circuit is. The main run ended `SIGNOFF OPEN`, so every row that failed
+stands in signoff/pending. The specification's rows are given in the following table, at mid Vcnt1
+(VDD - 1.0 V) unless stated. The datasheet gives the same figures with the rest of the run.
 
 | Row | Limit | tt (3.3 V, 27 C) | ss_cold (3.0 V, -40 C) | ff_hot (3.6 V, 85 C) | Status |
 |---|---|---|---|---|---|
-| Frequency, mid code | 2.318 to 2.562 GHz at tt, 2.196 to 2.684 GHz | 2.4824 GHz | 2.3932 GHz | 2.5578 GHz | met |
-| Swing at the divider input, mid code | at least 0.3 V | 0.799 V | 0.580 V | 0.898 V | met |
-| Power at 3.3 V, mid code | at most 65 mW | 44.0 mW | | | met |
+| Frequency, mid code | 2.318 to 2.562 GHz at tt, 2.196 to 2.684 GHz | 2.4720 GHz | 2.3863 GHz | 2.5466 GHz | met |
+| Swing at the divider input, mid code | at least 0.3 V | 0.827 V | 0.628 V | 0.911 V | met |
+| Power at 3.3 V, mid code | at most 65 mW | 44.8 mW | | | met |
 | Standby current from VDD, EN low (own row) | reported | 2.66 mA | 2.23 mA | 3.15 mA | reported |
-| Start-up to 90%, lowest code | at most 200 ns | 22.2 ns | 45.5 ns | 17.5 ns | met |
-| Start-up to 90%, highest code | at most 200 ns | 10.5 ns | 17.6 ns | 8.9 ns | met |
-| Weakest code's amplitude | at least 0.2 V | 0.760 V | 0.511 V | 0.907 V | met |
+| EN_HV above VDD over the run (own row) | -50 to 20 mV | 12.1 mV | 9.8 mV | 10.1 mV | met |
+| Start-up to 90%, lowest code | at most 200 ns | 28.6 ns | 36.3 ns | 24.6 ns | met |
+| Start-up to 90%, highest code | at most 200 ns | 17.7 ns | 20.4 ns | 15.7 ns | met |
+| Weakest code's amplitude | at least 0.2 V | 0.798 V | 0.546 V | 0.927 V | met |
 | Reference after a 1 us VDD ramp | at most 5 us | 0.218 us | 0.215 us | 0.216 us | met |
-| Reference from zero current (own row) | at most 5 us | 0.447 us | 0.575 us | 0.401 us | met |
+| Reference from zero current (own row) | at most 5 us | 0.447 us | 0.575 us | 0.399 us | met |
 | Vcnt2 within 2 mV after the ramp (own row) | at most 40 us | 25.6 us | 29.1 us | 22.3 us | met |
 | Code write to Vcnt2 within a quarter step (own row) | at most 4 us | 2.02 us | 2.30 us | 1.75 us | met |
-| Trimmed code | | 7 | 11 | 3 | |
-| Amplitude error after trim | at most 10% | 0.35% | 7.20% | 0.71% | met |
-| Amplitude error after trim, 10 mismatch samples | at most 10% | 0.19 to 1.81% | | | met |
+| Detector reading at 110 ns against 1 us (own rows) | at most 0.5% | 0.005% | 0.011%, and 0.001% at 3.3 V, 27 C | 0.006%, and 0.005% at 3.3 V, 27 C | met |
+| Trimmed code | | 6 | 10 | 2 | |
+| Amplitude error after trim | at most 10% | 0.10% | 6.11% | 1.58% | met |
+| Amplitude error after trim, 10 mismatch samples | at most 10% | 0.03 to 2.75% | | | met |
 | Target within the code range (own rows) | 0 | 0, and 0 in every sample | 0 | 0 | met |
-| Amplitude at mid code before trim | reported | 1.040 V | 0.838 V | 1.157 V | 1.004 to 1.075 V over 10 samples at tt |
-| Current-limited regime | at least 0.5 | 0.960 | 1.016 | 0.880 | met |
-| Junction margin, trimmed | at least 0 V | 0.337 V | 0.028 V | 0.670 V | met |
-| HD3, trimmed, worst over Vcnt1 | at most -30 dBc | -44.5 dBc | -44.5 dBc | -43.2 dBc | met |
-| Tuning range from Vcnt1 | at least 6% | 7.75% | 9.96% | 6.28% | met |
-| f at VDD - 1.7 V / VDD - 0.3 V | | 2.3701 / 2.5613 GHz | 2.2505 / 2.4866 GHz | 2.4744 / 2.6347 GHz | |
-| Band offset | reported | | -73.2 MHz | 112.8 MHz | |
-| Phase noise at 1 MHz, Leeson estimate, worst over Vcnt1 | at most -115 dBc/Hz | -124.5 dBc/Hz | -124.3 dBc/Hz | -123.8 dBc/Hz | met |
-| Phase noise at typical (stretch) | at most -120 dBc/Hz | -124.5 dBc/Hz | | | met |
-| Model agreement (model against transistors) | at most 1% | 0.80% | | | met |
-| Model amplitude at mid code (own row, model) | 0.9 to 1.1 V | 1.028 V | | | met |
-| Model tuning range at mid code (model, reported) | | 7.33% | 9.38% | 6.15% | reported |
-| Extracted tank wiring (reported) | | 513 fF on TP (67 fF extracted in the pair and follower, 446 fF of estimated loads from the bank's and the route's extractions), 10 fF more than on TN | | | reported |
+| Amplitude at mid code before trim | reported | 1.076 V | 0.885 V | 1.177 V | 1.049 to 1.112 V over 10 samples at tt |
+| Current-limited regime | at least 0.5 | 0.954 | 1.007 | 0.870 | met |
+| Junction margin, trimmed | at least 0 V | 0.334 V | 0.024 V | 0.670 V | met |
+| HD3, trimmed, worst over Vcnt1 | at most -30 dBc | -49.1 dBc | -48.6 dBc | -45.1 dBc | met |
+| Tuning range from Vcnt1 | at least 6% | 7.62% | 9.72% | 6.20% | met |
+| f at VDD - 1.7 V / VDD - 0.3 V | | 2.3643 / 2.5514 GHz | 2.2479 / 2.4776 GHz | 2.4661 / 2.6238 GHz | |
+| Band offset | reported | | -79.0 MHz | 103.2 MHz | |
+| Phase noise at 1 MHz, Leeson estimate, worst over Vcnt1 | at most -115 dBc/Hz | -124.52 dBc/Hz | -124.45 dBc/Hz | -123.78 dBc/Hz | met |
+| Phase noise at typical (stretch) | at most -120 dBc/Hz | -124.52 dBc/Hz | | | met |
+| Model agreement (model against transistors) | at most 1% | 0.78% | | | met |
+| Model amplitude at mid code (own row, model) | 0.9 to 1.1 V | 1.030 V | | | met |
+| Model tuning range at mid code (model, reported) | | 7.24% | 9.27% | 6.08% | reported |
+| Extracted tank wiring (reported) | | 514 fF on TP (68 fF extracted in the pair and follower, 446 fF of estimated loads from the bank's and the route's extractions), 10 fF more than on TN | | | reported |
 
-Band coverage is judged at typical process and the tester's code (7) over supply and temperature, as given
+Band coverage is judged at typical process and the tester's code (6) over supply and temperature, as given
 in the following table. band_low is out of reach once the amplitude is held for amp_trim (three attempts
 in doc/attempts/band_low_1.rst to band_low_3.rst, design review Y1), and stays printed as unmet.
 
 | VDD, temp | f at VDD - 1.7 V (at most 2.400 GHz) | f at VDD - 0.3 V (at least 2.4835 GHz) | Junction margin (own row, at least 0 V) |
 |---|---|---|---|
-| 3.0 V, -40 C | 2.3355 GHz | 2.5503 GHz | 0.091 V |
-| 3.0 V, 85 C | 2.2600 GHz | 2.5089 GHz | 0.042 V |
-| 3.6 V, -40 C | 2.4531 GHz, missed | 2.6099 GHz | 0.687 V |
-| 3.6 V, 85 C | 2.3995 GHz | 2.5722 GHz | 0.603 V |
+| 3.0 V, -40 C | 2.3305 GHz | 2.5398 GHz | 0.080 V |
+| 3.0 V, 85 C | 2.2575 GHz | 2.5006 GHz | 0.048 V |
+| 3.6 V, -40 C | 2.4448 GHz, missed | 2.5981 GHz | 0.675 V |
+| 3.6 V, 85 C | 2.3934 GHz | 2.5628 GHz | 0.608 V |
 
 The phase-noise estimate takes its three inputs from the same run. At tt and the lowest Vcnt1 the
-amplitude is 0.825 V, the loaded tank has Rp = 192 ohm and QL = 6.28, and the device noise factor from
-.noise at the switching bias is 2.16. The Vcnt2 noise term, with 1.68 nV/rtHz at CT, adds -134.5 dBc/Hz,
-for a sum of -124.1 dBc/Hz. The amplitude at the trimmed code is 17.8% lower at the lowest Vcnt1 and 10.6%
+amplitude is 0.825 V, the loaded tank has Rp = 191.5 ohm and QL = 6.28, and the device noise factor from
+.noise at the switching bias is 2.14. The Vcnt2 noise term, with 1.68 nV/rtHz at CT, adds -134.7 dBc/Hz,
+for a sum of -124.1 dBc/Hz. The amplitude at the trimmed code is 17.6% lower at the lowest Vcnt1 and 10.2%
 higher at the highest, at tt.
 
 The two planted circuit faults were caught in the same run: a follower drawn at the pair's beta fails the
@@ -138,36 +140,49 @@ The drawn blocks' own configurations gave the results in the following table.
 
 | Configuration | DRC | LVS | Own row | Verdict |
 |---|---|---|---|---|
-| kustun_pair | no violation | match | negative conductance at 5 mA: 7.23 / 7.92 / 6.57 mS against 6.6 mS, open | SIGNOFF OPEN |
-| kustun_follower | no violation | match | CT resistance at 3 and 9 mA within 30 to 100 ohm | SIGNOFF PASS |
+| kustun_pair | no violation | match | negative conductance at 5 mA: 7.31 / 8.01 / 6.64 mS against 6.6 mS at every corner, 6.83 mS at tt and 7.69 mS at ss_cold | SIGNOFF PASS |
+| kustun_follower | no violation | match | CT resistance at 3 and 9 mA within 30 to 100 ohm (44.4 to 63.1 ohm) | SIGNOFF PASS |
 | kustun_varactor | no violation | match | capacitance ratio 1.150 at ff_hot against 1.153 on the faulty extraction (tool item), planted layout fault caught by LVS | SIGNOFF OPEN |
-| kustun_core | no violation | match | TP/TN route imbalance within 2% | SIGNOFF PASS |
-| kustun_crossings | | | start-up at the two hot, low-supply crossings met | SIGNOFF PASS |
+| kustun_core | no violation | match | TP/TN route imbalance 1.65% within 2% | SIGNOFF PASS |
+| kustun_crossings | | | start-up at the two hot, low-supply crossings (code 0 in 74.7 and 45.2 ns), EN_HV 10.19 mV above VDD at ss, 3.6 V, -40 C | SIGNOFF PASS |
 
-The wall time of each bench in that run is given in the following table. signoff keeps 16 runs of the main
-configuration going on the 8 cores, the command benches start up to 4 more runs each, and each block
-configuration has two cores, so the times are those of a machine loaded about three times over. The whole
-CI run took 1469 s on 8 cores, and the main configuration 1420 s, of which the planted faults took 61 s.
-Two later clean-clone CI runs reproduced every value of that run's values.csv: the one started at 12:21 UTC
-(commit 3c35737, documents and plots) took 1401 s, and the one started at 12:52 UTC (commit 34c24df, one
-model deck shared by the model bench and the records) took 1316 s.
+The whole CI run took 1039 s of wall time and 5928 s of CPU (5876 s user and 52 s system, every child
+process included, as .ci/run prints it), against 30 minutes and 10,000 core-seconds. The configurations run
+one after another, each with `signoff run -j 8`, and every command bench runs its own simulations one at a
+time inside signoff, so no more simulations ran at once than the 8 cores. The main configuration took
+804 s. The wall and CPU time of each bench and check in that run are given in the following table
+(`make pending`: wall times from each run's files, CPU from benches/cpu_monitor.py, which sampled every
+process working in a sign-off folder, 5821 s in all). The CPU of extraction, DRC, LVS and the main run's
+planted faults is listed under the check named.
 
-| Configuration | Bench | Runs | Longest run (s) | Sum of runs (s) |
-|---|---|---|---|---|
-| kustun | code_step | 3 | 155 | 372 |
-| kustun | codes | 3 | 320 | 940 |
-| kustun | function | 3 | 1223 | 3663 |
-| kustun | model | 1 | 98 | 98 |
-| kustun | model_tank | 3 | 42 | 110 |
-| kustun | parasitics | 1 | 0 | 0 |
-| kustun | reference | 3 | 1224 | 3643 |
-| kustun | startup | 3 | 1309 | 3923 |
-| kustun | trim | 17 | 661 | 7104 |
-| kustun_core | core_route | 3 | 1 | 3 |
-| kustun_crossings | startup | 2 | 1279 | 2536 |
-| kustun_follower | follower_ct | 6 | 426 | 908 |
-| kustun_pair | pair_conductance | 3 | 407 | 819 |
-| kustun_varactor | varactor_cv | 3 | 12 | 19 |
+| Configuration | Bench or check | Runs | Longest run (s) | Sum of runs (s) | CPU (s) |
+|---|---|---|---|---|---|
+| kustun | cells (extracted netlists) | | | | 0 |
+| kustun | code_step | 3 | 38 | 80 | 79 |
+| kustun | codes | 3 | 315 | 933 | 922 |
+| kustun | detector | 5 | 28 | 135 | 133 |
+| kustun | faults (2 planted faults) | | | | 99 |
+| kustun | function | 3 | 78 | 229 | 228 |
+| kustun | model | 1 | 159 | 159 | 157 |
+| kustun | model_tank | 3 | 13 | 34 | 30 |
+| kustun | parasitics | 1 | 0 | 0 | 0 |
+| kustun | reference | 3 | 75 | 221 | 219 |
+| kustun | startup | 3 | 129 | 383 | 380 |
+| kustun | trim | 17 | 278 | 3135 | 3111 |
+| kustun_core | core_route | 3 | 0 | 0 | 0 |
+| kustun_core | extraction, DRC, LVS | | | | 54 |
+| kustun_crossings | cells (extracted netlists) | | | | 1 |
+| kustun_crossings | function | 1 | 74 | 74 | 74 |
+| kustun_crossings | startup | 2 | 120 | 232 | 232 |
+| kustun_follower | follower_ct | 6 | 1 | 3 | 2 |
+| kustun_follower | extraction, DRC, LVS | | | | 13 |
+| kustun_pair | pair_conductance | 3 | 0 | 1 | 1 |
+| kustun_pair | extraction, DRC, LVS | | | | 13 |
+| kustun_varactor | varactor_cv | 3 | 0 | 1 | 0 |
+| kustun_varactor | extraction, DRC, LVS, planted fault | | | | 61 |
+
+The longest runs are a corner of the codes bench (315 s of its 60-minute time-out) and a start-up deck
+(129 s of 30 minutes), each well inside a third of its time-out.
 
 ## 3 Use
 
