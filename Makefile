@@ -105,7 +105,7 @@ sweep-drift: build
 # The whole VCO read 110 ns and 1 us after EN at each corner's trimmed code
 # (the trim bench's trim_code) and at the tester's supply and temperature,
 # on the sign-off's netlist, which a run of the trim bench leaves.
-DETECTOR_CODES ?= tester_tt=6 tester_ss=11 tester_ff=2 ss_cold=11 ff_hot=2
+DETECTOR_CODES ?= tester_tt=6 tester_ss=10 tester_ff=2 ss_cold=10 ff_hot=2
 sweep-detector: build
 	python benches/sweeps/detector_wait.py --codes $(DETECTOR_CODES)
 

@@ -626,8 +626,9 @@ E1 to E4 were met while the repairs were made. The figures are from the clean-cl
      - wrong target, unsettled read
      - The detector's start boost is gone and each pin has 80 uA; the trim bench reads at 101 to 111 ns.
        The detector bench's reading at 110 ns is within 0.011% of its 1 us value at every corner. In
-       the whole VCO at each corner's trimmed code the 110 ns reading is 0.063 to 0.130% below the 1 us
-       one, and the tester's target, 0.29225 V, comes from the 1 us reading at tt (detector-settling note).
+       the whole VCO at codes 6, 11 and 2 on tt, ss and ff process the 110 ns reading is 0.063 to 0.130%
+       below the 1 us one, and the tester's target, 0.29225 V, comes from the 1 us reading at tt
+       (detector-settling note).
      - detector bench, detector_settling rows, make sweep-detector (run started at 17:12 UTC)
    * - E1
      - Every whole-VCO deck set the tank's imbalance as an initial condition at t = 0, which dies before the

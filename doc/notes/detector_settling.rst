@@ -43,9 +43,10 @@ twice the frequency on CT, 10 ohm sources, and 2 pF with 1 Mohm on each pin. The
 the reading at 110 ns within 0.5% of the reading at 1 us at every corner and at the tester's 3.3 V and 27 C
 on slow and fast process.
 
-The whole VCO was run from enable to 1 us on the sign-off's netlist (pair and follower extracted), at each
-corner's trimmed code (make sweep-detector, run started at 17:12 UTC on 2026-12-25). The results are given
-in the following table.
+The whole VCO was run from enable to 1 us on the sign-off's netlist (pair and follower extracted), at codes
+6, 11 and 2 on tt, ss and ff process (make sweep-detector, run started at 17:12 UTC on 2026-12-25). Codes 6
+and 2 are the trimmed codes of tt and ff_hot; the CI run given in the README trims ss_cold to code 10, one
+below the code run here. The results are given in the following table.
 
 ==========================  ====  ===========  ===========  ========  ========  ==========
 Point                       Code  At 110 ns    At 1 us      Error     A (V)     Coil drop
@@ -77,9 +78,9 @@ ff       0.4720    0.5357    0.5836    27.2 fF        198 uA
 ======== ========= ========= ========= ============== ============
 
 - Eta over process at A = 1.0 V moves by +1.1% and -1.1% from tt, within the plan's 2%. In the whole VCO,
-  at the trimmed codes, it is 0.5745, 0.5886 and 0.5715 at tt, ss and ff (3.3 V, 27 C); the ss part runs
-  3.3% above 1.0 V, and eta rises by 0.24 to 0.28 per volt of amplitude on the bench, which accounts for
-  about 1.4% of its +2.5%.
+  at the codes of the table above, it is 0.5745, 0.5886 and 0.5715 at tt, ss and ff (3.3 V, 27 C); the
+  ss part runs 3.3% above 1.0 V, and eta rises by 0.24 to 0.28 per volt of amplitude on the bench, which
+  accounts for about 1.4% of its +2.5%.
 - The input capacitance is 26 fF a side against the plan's 15 fF (it was 11.8 fF). The extra 11 fF a side
   lowers the frequency by about 0.1%, which every band figure of the whole VCO includes.
 - The supply current is 176 uA at tt against 45 uA before; it flows only with EN high.
