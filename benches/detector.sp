@@ -23,9 +23,10 @@ venb       enb_src   0        pwl(0 {vdd} 1n {vdd} 1.1n 0)
 renb       enb_src   enb_hv   1k
 
 *---- tank stand-in
-* The follower lifts CT to VCM within 3 ns of EN, and the envelope grows
-* from 5 ns to 45 ns after it, later than the slowest trimmed start-up of
-* the whole VCO (ss_cold from a 1 mV imbalance). CT dips by ripple at twice
+* CT rises to VCM over 3 ns after EN here (the whole VCO's follower takes
+* about 7 ns at ss_cold), and the envelope grows from 5 ns to 45 ns after
+* EN, later than the slowest trimmed start-up of the whole VCO (ss_cold
+* from a 1 mV imbalance). CT dips by ripple at twice
 * the tank frequency, at the tank's zero crossings.
 vlift      lift      0        pwl(0 0 1n 0 4n 1)
 venv       env       0        pwl(0 0 6n 0 46n 1)

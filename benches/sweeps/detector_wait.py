@@ -15,23 +15,21 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "benches" / "sweeps"))
 import vco_deck  # noqa: E402
-from corners import PROCESS, setup  # noqa: E402
+from corners import setup  # noqa: E402
 from kustun import measure, spice, waveform  # noqa: E402
 
 WAIT = 1001e-9
-# name, process, VDD, temperature, code
+# name: process corner, VDD, temperature (tt's own corner is tester_tt)
 POINTS = {
     "tester_tt": ("tt", 3.3, 27.0),
     "tester_ss": ("ss_cold", 3.3, 27.0),
     "tester_ff": ("ff_hot", 3.3, 27.0),
-    "tt":        ("tt", 3.3, 27.0),
     "ss_cold":   ("ss_cold", 3.0, -40.0),
     "ff_hot":    ("ff_hot", 3.6, 85.0),
 }
