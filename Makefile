@@ -7,7 +7,7 @@ export PATH     := $(CURDIR)/build/venv/bin:$(PATH)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build layout model rules generated typical test signoff check pending clean sweep-vcnt2 sweep-band sweep-drift sweep-detector records plots
+.PHONY: all build layout model rules generated typical test signoff check pending clean sweep-vcnt2 sweep-band sweep-drift sweep-detector sweep-crossings records plots
 
 # ---- default: the whole VCO at typical
 all: typical
@@ -91,21 +91,28 @@ sweep-vcnt2: build
 	python benches/sweeps/vcnt2_sweep.py --corner ff_hot --start 1.9 --stop 2.6 --step 0.05
 
 # The trimmed code comes from the trim bench at tt (trim_code).
-BAND_CODE ?= 6
+BAND_CODE ?= 5
 sweep-band: build
 	python benches/sweeps/band_edges.py --corner tt --code $(BAND_CODE)
 	python benches/sweeps/band_edges.py --corner ss_cold --code $(BAND_CODE) --vdd 3.0 --temp -40
 
 # A fixed code's amplitude over supply and temperature at typical process,
 # at the trimmed code at tt, on the sign-off's netlist (as sweep-detector).
-DRIFT_CODE ?= 6
+DRIFT_CODE ?= 5
 sweep-drift: build
 	python benches/sweeps/drift_sweep.py --code $(DRIFT_CODE) --extracted
+
+# The tester's trim and the lowest code at every crossing of supply and
+# temperature, on each process with its paired passives, as extracted on the
+# sign-off's netlist (as sweep-drift) and as schematics.
+sweep-crossings: build
+	for process in tt ss ff; do python benches/sweeps/crossing_survey.py --process $$process --extracted; done
+	for process in tt ss ff; do python benches/sweeps/crossing_survey.py --process $$process; done
 
 # The whole VCO read 110 ns and 1 us after EN at each corner's trimmed code
 # (the trim bench's trim_code) and at the tester's supply and temperature,
 # on the sign-off's netlist, which a run of the trim bench leaves.
-DETECTOR_CODES ?= tester_tt=6 tester_ss=10 tester_ff=2 ss_cold=10 ff_hot=2
+DETECTOR_CODES ?= tester_tt=5 tester_ss=11 tester_ff=2 ss_cold=11 ff_hot=2
 sweep-detector: build
 	python benches/sweeps/detector_wait.py --codes $(DETECTOR_CODES)
 

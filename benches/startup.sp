@@ -6,7 +6,12 @@ Kustun startup bench: lowest and highest codes from enable, 1 mV imbalance
 .include spice/kustun_vco.sp
 .include benches/divider_load.sp
 
-.param code = 0
+.param code         = 0
+.param vcnt1_offset = 1.0
+* vmin_only = 1 runs the lowest code at the bottom of the Vcnt1 span alone,
+* for a configuration whose rows judge only that run.
+.param vmin_only    = 0
+.csparam vmin_only  = {vmin_only}
 
 *---- supplies
 vsup       vdd_src   0        {vdd}
@@ -16,7 +21,7 @@ rsupd      vddd_src  vddd     1
 
 *---- control and trim pins
 * The code is written with EN low, so the DC point holds the settled Vcnt2.
-vvcnt1     vcnt1_src 0        {vdd-1.0}
+vvcnt1     vcnt1_src 0        {vdd-vcnt1_offset}
 rvcnt1     vcnt1_src vcnt1    1k
 vtrim0     t0_src    0        {vddd*code}
 vtrim1     t1_src    0        {vddd*code}
@@ -56,6 +61,8 @@ save v(xvco.tp) v(xvco.tn) v(xvco.vcnt2)
 * of steps can leave a rounding remainder that ngspice reports as a
 * timestep too small.
 
+echo "vmin_only = $&vmin_only"
+if vmin_only = 0
 * lowest code
 alterparam code = 0
 reset
@@ -77,5 +84,18 @@ meas tran vcnt2_high_start find v(xvco.vcnt2) at=0.9n
 meas tran vcnt2_high_end   find v(xvco.vcnt2) at=151n
 let vcnt2_kick_high_mv = 1000 * abs(vcnt2_high_end - vcnt2_high_start)
 print vcnt2_kick_high_mv
+end
+
+* lowest code at the bottom of the Vcnt1 span
+alterparam code = 0
+alterparam vcnt1_offset = 1.7
+reset
+tran 8p 151.001n 0 8p
+let tank = v(xvco.tp) - v(xvco.tn)
+wrdata startup_low_vmin.txt tank
+meas tran vcnt2_low_vmin_start find v(xvco.vcnt2) at=0.9n
+meas tran vcnt2_low_vmin_end   find v(xvco.vcnt2) at=151n
+let vcnt2_kick_low_vmin_mv = 1000 * abs(vcnt2_low_vmin_end - vcnt2_low_vmin_start)
+print vcnt2_kick_low_vmin_mv
 .endc
 .end

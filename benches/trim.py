@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import vco_deck  # noqa: E402
 from kustun import leeson, spice, tester, waveform  # noqa: E402
 from kustun.tester import SETTINGS, TARGET_AMPLITUDE, TARGET_READING  # noqa: E402
-from kustun.errors import SimulationError  # noqa: E402
+from kustun.errors import MeasurementError, SimulationError  # noqa: E402
 
 # ---- tester settings
 TESTER = vco_deck.Condition(3.3, 1.2, 27.0)
@@ -69,8 +69,9 @@ print(f"regime_ratio = {amplitude_step / current_step:.3f}")
 # ---- confirmation at the corner's own supply and temperature
 # A mismatch sample is judged on its amplitude at VDD - 1.0 V alone, so it
 # skips the outer points and the tank-Q runs, and at the tester's supply and
-# temperature its read of the chosen code is that confirmation.
-sample = bool(os.environ.get("SIGNOFF_SEED"))
+# temperature its read of the chosen code is that confirmation. A corner
+# whose params set span = 0 is judged there alone in the same way.
+sample = bool(os.environ.get("SIGNOFF_SEED")) or float(os.environ.get("SIGNOFF_SPAN", "1")) == 0
 offsets = (1.0,) if sample else VCNT1_OFFSETS
 confirm = {}
 if sample and corner == TESTER:
@@ -82,14 +83,30 @@ if sample and corner == TESTER:
 # it by about 7%, so the tester's read does not stand for it.
 def confirmation(offset):
     step = vco_deck.COARSE_STEP if offset == 1.0 else vco_deck.FINE_STEP
-    return lambda: vco_deck.transient(folder, f"confirm_{offset:.1f}", chosen, corner.vdd - offset, corner,
+
+    # An outer point whose tank has not settled by the end of its run is
+    # left out, with every figure over the Vcnt1 span, so those rows fail as
+    # missing while the amplitude error at VDD - 1.0 V is still judged. At
+    # slow MOS, 3.0 V and 85 C the lowest Vcnt1 is still falling at 61 ns.
+    def simulate():
+        try:
+            return vco_deck.transient(folder, f"confirm_{offset:.1f}", chosen, corner.vdd - offset, corner,
                                       step=step)
+        except MeasurementError as error:
+            if offset == 1.0:
+                raise
+            print(f"confirm_{offset:.1f}: {error}", file=sys.stderr)
+            return None
+    return simulate
 
 
 pending = [offset for offset in offsets if offset not in confirm]
 confirm.update(zip(pending, vco_deck.in_parallel([confirmation(offset) for offset in pending])))
+unsettled = [offset for offset in offsets if confirm[offset] is None]
 for offset in offsets:
     run = confirm[offset]
+    if run is None:
+        continue
     print(f"amp_vcnt1_m{offset * 10:02.0f}_v = {run.amplitude:.4f}")
     if run.frequency is None:
         # A dead confirmation point has no frequency or harmonics: the
@@ -101,7 +118,7 @@ for offset in offsets:
 
 middle = confirm[1.0]
 print(f"amp_error_pct = {100 * abs(middle.amplitude - TARGET_AMPLITUDE) / TARGET_AMPLITUDE:.2f}")
-if sample:
+if sample or unsettled:
     sys.exit(0)
 
 low, high = confirm[1.7], confirm[0.3]

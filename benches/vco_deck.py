@@ -177,10 +177,10 @@ def check_condition(result, condition):
         raise SimulationError(f"{result.log}: ran at {result['run_vdd']} V, not {condition.vdd} V")
 
 
-def transient(folder, name, code, vcnt1, condition, stop=TANK_STOP, step=FINE_STEP):
+def transient(folder, name, code, vcnt1, condition, stop=TANK_STOP, step=FINE_STEP, kick=KICK):
     """Run the VCO from enable at one code and Vcnt1, and measure its last 30 ns."""
     run_folder = Path(folder) / name
-    body = overrides(condition) + stimulus(code, vcnt1, run_folder) + control(stop, step)
+    body = overrides(condition) + stimulus(code, vcnt1, run_folder, kick) + control(stop, step)
     result = spice.simulate(run_folder, name, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                             body, TIME_LIMIT, outputs=("tank.txt",))
     check_condition(result, condition)

@@ -659,3 +659,63 @@ E1 to E4 were met while the repairs were made. The figures are from the clean-cl
      - Kept: it flows only with EN high and is under 2% of the macro's supply current at tt, within the
        power row.
      - power row
+
+11 Findings on the DAC's rework for the crossings
+=================================================
+
+The DAC's currents were reworked so that the code that the tester picks at 3.3 V and 27 C holds the
+amplitude at every crossing of supply, temperature and process (crossing-trim note). A fresh review read
+the specification, the plan and the changed netlists, and ran failing cases on a candidate of the rework
+with whole-VCO decks and DAC operating points. Its findings are given in the following table, with the
+runs that cover them; C1 is the fault that led to the rework.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 12 28 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix and status
+     - Covered by
+   * - C1
+     - At slow MOS, 3.0 V and 85 C the tester's code gave 14.2% low, and code 0 died at Vcnt1 = VDD - 1.7 V:
+       the DAC's slopes were fitted at typical process.
+     - fails amp_trim, every_code
+     - DAC reworked: 7.02%. Code 0 still dies there (pending).
+     - crossing and schematic configurations
+   * - F1
+     - With string and feed mirrors of 60 and 40 copies of inputs two and three times smaller, Vcnt2 took
+       42.6 us at ss_cold to come within 2 mV after the supply ramp, since the resistor-fed sinks held the
+       foot and the string's top at VSS for the first 10 us.
+     - fails the 40 us Vcnt2 row
+     - String mirror of 30 copies of a 24 uA input. A feed of 13 copies of a 28 uA input, tried with it,
+       lost the DAC's operating point at slow MOS and 3.0 V (operating-point note, section 4), so the feed
+       keeps 40 copies. Fixed: VCNT2_SETTLE at ss_cold, tt and ff_hot (CI run in the README).
+     - reference bench, Vcnt2 settle rows
+   * - F2
+     - At slow MOS, 3.0 V and 85 C the tester's code forward-biased the candidate's junction by 27.5 mV at
+       Vcnt1 = VDD - 1.7 V (22.0 mV on the DAC as it stands, and 25.3 mV at 3.0 V, 27 C).
+     - fails junction at a crossing
+     - None: the margin falls about 0.64 V per volt of amplitude, so 0 V at 85 C needs 0.897 V or less,
+       10.3% below the target, against amp_trim's 10%. amp_trim is kept; open (crossing_junction, pending).
+     - make sweep-crossings
+   * - F3
+     - Code 0 at Vcnt1 = VDD - 1.7 V still dies at slow MOS, 3.0 V and 85 C: it needs about 2.42 V of
+       Vcnt2 and sits near 2.33 V.
+     - fails every_code and startup_low there
+     - None within the code range, which must keep code 0 below fast parts' target at 3.3 V and 27 C
+       (three attempts, doc/attempts/start_vmin_1.rst to start_vmin_3.rst); open (pending).
+     - vmin rows of the crossing and schematic configurations
+   * - F4
+     - The pair and follower schematics written one device a finger carried no diffusion areas, so their
+       drain and source junctions were missing against the extraction.
+     - wrong schematic view
+     - Each finger carries half of a shared diffusion on either side (as, ad, ps and pd), as extracted.
+       Fixed.
+     - LVS in the pair and follower configurations, schematic configuration
+   * - F5
+     - Comments in kustun_dac.sp and the README's DAC paragraph gave the old currents and ratios.
+     - stale documents
+     - Rewritten with the reworked currents. Fixed.
+     - reading of both files

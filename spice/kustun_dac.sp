@@ -4,24 +4,29 @@
 .subckt kustun_dac VDD VDDD VSS TRIM0 TRIM1 TRIM2 TRIM3 EN VCNT2 EN_HV ENB_HV
 
 *---- retuning parameters
-* string unit, about 9 ohm and 6 mV at typical
+* string unit, about 9.3 ohm and 3.3 mV at typical
 .param unit_w        = 20u
-.param unit_l        = 0.675u
+.param unit_l        = 0.718u
 * code 0 sits n00 units above the foot
-.param n00           = 20
+.param n00           = 36.3
 * unit counts between adjacent taps
-.param n01 = 2   n02 = 2   n03 = 2   n04 = 2   n05 = 2
-.param n06 = 3   n07 = 3   n08 = 3   n09 = 3   n10 = 4
-.param n11 = 4   n12 = 4   n13 = 5   n14 = 5   n15 = 6
-* string current, 30 copies of twice the constant-gm current (0.67 mA)
+.param n01 = 4   n02 = 4   n03 = 4   n04 = 4   n05 = 4
+.param n06 = 4   n07 = 4   n08 = 4   n09 = 4   n10 = 4
+.param n11 = 4   n12 = 4   n13 = 4   n14 = 4   n15 = 4
+* string mirror, 30 copies of a constant-gm copy (0.73 mA into T15)
 .param string_ratio  = 30
-* foot feed, 40 copies of its blend branch (0.98 mA)
+.param string_gm_w   = 342u
+* foot feed, 40 copies of its blend branch (0.37 mA)
 .param feed_ratio    = 40
 * foot feed blend in widths of VGS/R and constant-gm copies
-.param feed_vgs_w    = 11.3u
-.param feed_gm_w     = 48u
-* supply sink resistor, 2.0 kohm, sets the fall of every tap with VDD
-.param sink_l        = 15.5u
+.param feed_vgs_w    = 4.29u
+.param feed_gm_w     = 16.41u
+* supply sink resistor, 2.0 kohm of rppd and 2.4 kohm of rhigh in series
+.param sink_l        = 17.2u
+.param sink_high_l   = 3.84u
+* supply sink outputs into the foot and the string's top, beside a 40 um diode
+.param sink_foot_w   = 5.46u
+.param sink_top_w    = 35.6u
 * reference resistor, 45 kohm, carries one VGS (about 19 uA at typical)
 .param ref_l         = 175u
 * constant-gm resistor, 6.3 kohm (about 11 uA at typical)
@@ -37,7 +42,7 @@
 * core widths that the foot copies, and the fraction it copies them at
 .param follower_w    = 320u
 .param pair_w        = 164u
-.param foot_ratio    = 0.30
+.param foot_ratio    = 0.25
 
 *---- VGS reference
 xm1   Y     X     VSS   VSS   sg13_hv_nmos  w=10u  l=2u   ng=2
@@ -59,7 +64,7 @@ xms   A     S     VSS   VSS   sg13_hv_nmos  w=1u   l=4u   ng=1
 *---- constant-gm reference
 * K = 8 at 2 um length puts both devices near weak inversion, where the
 * current rises as about T / R: 0.82 at -40 C and 1.16 at 85 C of its 27 C
-* value, the slope that the taps above the foot need.
+* value, which the string mirror copies.
 xb1   BN    BN    VSS   VSS   sg13_hv_nmos  w=160u   l=2u  ng=16
 xb2   BD    BN    BS    VSS   sg13_hv_nmos  w=1280u  l=2u  ng=64
 xrb   BS    VSS   VSS         rppd          w=1u   l={gm_l}
@@ -76,12 +81,13 @@ xpu4  S2    S2    N2    N2    sg13_hv_pmos  w=1u   l=20u  ng=1
 xms2  BD    S2    VSS   VSS   sg13_hv_nmos  w=1u   l=4u   ng=1
 
 *---- string current
-* The string sees the mirror's noise times the tap resistance, so the mirror
-* is degenerated and its gate filtered by two RC sections. Their dominant
-* pole, about 3 us, sets the settling of Vcnt2 after power-up, and a faster
-* one raises the noise at 1 MHz. The gm copy is cascoded from Y, so the
-* branch does not follow the supply.
-xmg3  C3    BN    VSS   VSS   sg13_hv_nmos  w=320u l=2u   ng=32
+* The string carries this mirror's current less the supply sink's top
+* output (0.35 mA at typical). The string sees the mirror's noise times the
+* tap resistance, so the mirror is degenerated and its gate filtered by two
+* RC sections. Their dominant pole, about 3 us, sets the settling of Vcnt2
+* after power-up, and a faster one raises the noise at 1 MHz. The gm copy is
+* cascoded from Y, so the branch does not follow the supply.
+xmg3  C3    BN    VSS   VSS   sg13_hv_nmos  w={string_gm_w}  l=2u  ng=16
 xmg4  A2    Y     C3    VSS   sg13_hv_nmos  w=10u  l=1u   ng=2
 xp4   A2    A2    P4S   VDD   sg13_hv_pmos  w=80u  l=2u   ng=8
 xrp4  VDD   P4S   VDD         rppd          w=1u   l={string_deg_l}
@@ -95,8 +101,8 @@ xrp3  VDD   P3S   VDD         rppd          w={string_ratio*1u}  l={string_deg_l
 
 *---- foot feed
 * The foot current is the string current plus this feed less the supply
-* sink. The feed is nearly flat with temperature, so the foot current rises
-* less steeply than the string's, which keeps code 0 on the core's need.
+* sink's foot output. The feed is nearly flat with temperature, so the foot
+* current rises less steeply than the string's.
 xm5   C5    X     VSS   VSS   sg13_hv_nmos  w={feed_vgs_w}  l=2u   ng=2
 xmg5  C5    BN    VSS   VSS   sg13_hv_nmos  w={feed_gm_w}   l=2u   ng=8
 xm6   A3    Y     C5    VSS   sg13_hv_nmos  w=10u  l=1u   ng=2
@@ -111,24 +117,31 @@ xp5   FOOT  AF3   P5S   VDD   sg13_hv_pmos  w={feed_ratio*80u}  l=2u  ng={feed_r
 xrp5  VDD   P5S   VDD         rppd          w={feed_ratio*1u}  l={deg_l}
 
 *---- supply sink
-* Draws (VDD - VGS) / 2.0 kohm (0.81 mA) out of the foot, so every tap
-* falls about 0.12 V per volt of supply. That holds the amplitude against
+* A reference of (VDD - VGS) / 4.4 kohm (0.42 mA) holds the amplitude against
 * the follower's channel-length modulation and the tank's loss, which both
-* raise it with VDD at a fixed Vcnt2.
-xrs   VDD   SB    VSS         rppd          w=2u   l={sink_l}
+* raise it with VDD at a fixed Vcnt2. Most of it is drawn from the string's
+* top, so each tap falls with VDD in proportion to its drop above the foot:
+* slow parts trim to higher codes and need the larger supply slope. The
+* rhigh part of the resistor raises that slope when hot, as the core's need
+* grows about as absolute temperature.
+xrs   VDD   SBH   VSS         rppd          w=2u   l={sink_l}
+xrsh  SBH   SB    VSS         rhigh         w=2u   l={sink_high_l}
 xns1  SB    SB    NS1   VSS   sg13_hv_nmos  w=40u  l=1u   ng=4
 xrn1  NS1   VSS   VSS         rppd          w=4u   l=6u
 xrgs  SB    SBF   VSS         rppd          w=1u   l={sink_filter_l}
 xcs1  SBF   VSS               cap_cmim      w=95u  l=95u
-xns2  FOOT  SBF   NS2   VSS   sg13_hv_nmos  w=40u  l=1u   ng=4
-xrn2  NS2   VSS   VSS         rppd          w=4u   l=6u
+xns2  FOOT  SBF   NS2   VSS   sg13_hv_nmos  w={sink_foot_w}  l=1u  ng=1
+xrn2  NS2   VSS   VSS         rppd          w={sink_foot_w/10}  l=6u
+xns3  T15   SBF   NS3   VSS   sg13_hv_nmos  w={sink_top_w}   l=1u  ng=4
+xrn3  NS3   VSS   VSS         rppd          w={sink_top_w/10}  l=6u
 
 *---- replica foot
 * top copies the follower and its 20 ohm source resistor, bottom both pair
-* devices, at 0.3 of their widths and about 0.84 mA
-xft   FOOT  FOOT  FS    VSS   sg13_hv_nmos  w={foot_ratio*follower_w}  l=0.45u  ng=16
+* devices, at 0.25 of their widths in fingers of the core's own width, at
+* about 0.66 mA
+xft   FOOT  FOOT  FS    VSS   sg13_hv_nmos  w={foot_ratio*follower_w}  l=0.45u  ng=4
 xrf   FS    FM    VSS         rppd          w=2u   l={2u*20/(260*foot_ratio)}
-xfb   FM    FM    VSS   VSS   sg13_hv_nmos  w={foot_ratio*2*pair_w}  l=0.45u  ng=16
+xfb   FM    FM    VSS   VSS   sg13_hv_nmos  w={foot_ratio*2*pair_w}  l=0.45u  ng=4
 
 *---- tap string
 xr00  FOOT  T00   VSS   rppd  w={unit_w}  l={n00*unit_l}
@@ -149,8 +162,9 @@ xr14  T13   T14   VSS   rppd  w={unit_w}  l={n14*unit_l}
 xr15  T14   T15   VSS   rppd  w={unit_w}  l={n15*unit_l}
 
 *---- switch tree
-* PMOS only, wells on T15 so no junction forward-biases and no gate sees
-* more than 3.3 V. Gate low selects, so bit b drives the 0 side with B and
+* PMOS only, wells on T15 so no junction forward-biases in operation and no
+* gate sees more than 3.3 V. During power-up T15 can dip up to 0.2 V below
+* the selected tap, too little to conduct. Gate low selects, so bit b drives the 0 side with B and
 * the 1 side with its complement BB.
 xs00  L100  B0    T00   T15   sg13_hv_pmos  w=160u l=0.45u  ng=16
 xs01  L100  B0B   T01   T15   sg13_hv_pmos  w=160u l=0.45u  ng=16

@@ -37,10 +37,16 @@ def setup(corner, folder, extracted=False):
     layout), otherwise the schematics.
     """
     mos, passives, vddd = PROCESS[corner]
+    setup_process(mos, passives, folder, extracted, corner)
+    return vddd
+
+
+def setup_process(mos, passives, folder, extracted=False, title=None):
+    """As setup, for a MOS corner and a passives corner given apart."""
     models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
-    header.write_text(f"* {corner}\n"
+    header.write_text(f"* {title or mos + ' ' + passives}\n"
                       f".lib {models}/cornerMOSlv.lib mos_{mos}\n"
                       f".lib {models}/cornerMOShv.lib mos_{mos}\n"
                       f".lib {models}/cornerRES.lib res_{passives}\n"
@@ -60,4 +66,3 @@ def setup(corner, folder, extracted=False):
         netlist.write_text("\n".join((ROOT / "spice" / f"{name}.sp").read_text() for name in CELLS))
     os.environ["SIGNOFF_HEADER"] = str(header)
     os.environ["SIGNOFF_NETLIST"] = str(netlist)
-    return vddd

@@ -35,7 +35,9 @@ String          constant-gm loop near weak inversion,    drop above the foot, ab
                 K = 8 (0.82 and 1.16 of its 27 C value)
 Foot feed       VGS/R and constant-gm copies, blended    foot level, nearly flat with
                 to a slightly falling current            temperature
-Supply sink     (VDD - VGS) / 2 kohm out of the foot     every tap falls about 0.12 V/V
+Supply sink     (VDD - VGS) / 4.4 kohm, rppd and rhigh,  each tap falls with VDD in proportion
+                mostly out of the string's top           to its drop above the foot, more when
+                                                         hot
 ==============  =======================================  ===================================
 
 The string current alone already has the slope that the drops above the foot need, so no blend is used
@@ -44,11 +46,12 @@ steeply the foot rises. A string mirror cascode was not used, because at ss, 3.0
 no headroom, and the follower is not changed. The sink covers both the follower's supply effect and the
 tank's, and needs no new port.
 
-The blend, the string ratio, the sink resistor and n00 were set by fitting the DAC's operating points over
-3.0/3.3/3.6 V and -40/27/85 C against the measured need, for the codes near 1.0 V. The fit and the
-whole-VCO runs agree within 0.3% of amplitude. The fit was then tilted toward the cold side, because the
-amplitude at ss process drifts more than at tt between 27 C and -40 C, and amp_trim at ss_cold was the
-tighter corner.
+The blend, the string ratio, the sink resistor and n00 were first set by fitting the DAC's operating points
+over 3.0/3.3/3.6 V and -40/27/85 C against the need measured at tt, for the codes near 1.0 V, with the
+sink drawn out of the foot, and the fit was tilted toward the cold side. That left slow parts 14.2% low at
+3.0 V and 85 C. The currents were then refitted against the need measured at all three processes, with
+the sink drawn mostly from the string's top and rhigh in its resistor (crossing-trim note), which the
+table above gives.
 
 2 Drift at typical process
 ==========================
@@ -97,6 +100,28 @@ The drift is within 4% at five of the six points and -7.46% at 3.0 V and 85 C, w
 207 ohm at tt), so the core needs more current for 1.0 V, and the same shortfall of the DAC's temperature
 slope would then be a larger share of it.
 
+The sweep was run again on the DAC as it stands, reworked for the crossings (crossing-trim note), at
+code 5, the code that the tester picks at tt on the sign-off's netlist (make sweep-drift DRIFT_CODE=5, with
+the pair and the follower extracted, started at 10:58 UTC on 2026-12-26). The results are given in the
+following table.
+
+=============  ==========  ===========  ===========
+VDD, temp      A (V)       Deviation    Vcnt2 (V)
+=============  ==========  ===========  ===========
+3.3 V, 27 C    0.9907      0            2.1660
+3.0 V, -40 C   0.9897      -0.10%       2.1248
+3.0 V, 27 C    0.9782      -1.26%       2.2064
+3.0 V, 85 C    0.9387      -5.25%       2.2861
+3.6 V, -40 C   0.9794      -1.14%       2.0513
+3.6 V, 27 C    0.9865      -0.43%       2.1263
+3.6 V, 85 C    0.9673      -2.37%       2.2005
+=============  ==========  ===========  ===========
+
+The drift is within 4% at five of the six points and -5.25% at 3.0 V and 85 C, against -7.46% before the
+rework (amplitude_drift, pending). The rework's fit holds the trimmed amplitude within 10% at every
+crossing of all three processes (crossings note, section 5), and shares the need's curvature with
+temperature between them, so typical parts keep some of the hot, low-supply shortfall.
+
 3 Trim at the corners
 =====================
 
@@ -139,9 +164,10 @@ Curvature of the need
   both ends about 2.5% low. The cold side was favoured (section 1).
 
 Supply slope against temperature
-  The sink's slope is set by a resistor and is nearly flat with temperature, while the need grows from
-  0.09 V/V at -40 C to 0.13 V/V at 85 C. That leaves 3.0 V and 85 C low and 3.6 V and -40 C low by turns
-  with any sink value. The worst point of the sweep (3.0 V, 85 C) comes from it.
+  The first sink's slope was set by an rppd resistor and was nearly flat with temperature, while the need
+  grows from 0.09 V/V at -40 C to 0.13 V/V at 85 C. That left 3.0 V and 85 C low and 3.6 V and -40 C low
+  by turns with any sink value. The sink now has rhigh in its resistor, which raises its slope when hot,
+  and draws from the string's top (crossing-trim note).
 
 Mirror headroom
   With the reference mirrors' 7.3 kohm degeneration, the string mirror went into triode at 3.0 V and 85 C
@@ -165,8 +191,7 @@ Start-up band of the constant-gm loop
 5 Open points
 =============
 
-The fixed-code drift at tt misses the 4% budget at 3.0 V and 85 C (-7.46% on the drawn core, section 2). Closing it needs a supply
-slope that scales with absolute temperature (the need goes as about T), for example a sink whose current
-is the supply-dependent current times the constant-gm current over the VGS/R current, and a curvature
-term for the temperature need. The drift was not swept at ss or ff process. The supply and temperature
-figures of the trim bench in section 3 are the only ones at those corners.
+The fixed-code drift at tt misses the 4% budget at 3.0 V and 85 C (-5.25% on the drawn core at code 5,
+section 2). The need's temperature curvature is not followed by the DAC's nearly linear currents, and the
+fit balances it over all three processes. The crossing survey (crossings note, section 5) gives the
+trimmed amplitude at every crossing of typical, slow and fast MOS.

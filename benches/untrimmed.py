@@ -1,0 +1,22 @@
+# ------------------------------------------------------------------------------
+# untrimmed.py    mid-code amplitude at the tester's condition
+# ------------------------------------------------------------------------------
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import vco_deck  # noqa: E402
+
+# ---- tester settings, as in trim.py
+TESTER = vco_deck.Condition(3.3, 1.2, 27.0)
+MID_CODE = 8
+
+# The mid code's settled tank at 3.3 V and 27 C on the corner's process,
+# whatever the corner's supply and temperature, judged over 30 to 60 ns as
+# the codes bench judges every code. No detector reading is taken.
+folder = Path(os.environ["SIGNOFF_DIR"])
+run = vco_deck.transient(folder, f"code{MID_CODE:02d}", MID_CODE, TESTER.vdd - 1.0, TESTER,
+                         stop=vco_deck.TANK_STOP, step=vco_deck.AMPLITUDE_STEP)
+print(f"amp_v = {run.amplitude:.4f}")

@@ -39,11 +39,13 @@ The blocks are listed in the following table. Each is one hand-written SPICE sub
 | kustun_core | TP TN CT VCNT1 VCNT2 EN_HV VDD VSS | the drawn core: pair, follower and varactor bank with the tank route |
 | kustun_vco | VDD VDDD VSS VCNT1 TRIM0..TRIM3 EN OUTP OUTN DET REP | top cell with estimated wire loads |
 
-The DAC holds a fixed code's amplitude over supply and temperature. The constant-gm string current sets
-the drop of each tap above the replica foot with the slope that the core needs, the foot is fed by a blend
-of both references, and a sink of (VDD - VGS) / 2 kohm pulls every tap down about 0.12 V per volt of
-supply, which offsets the follower's channel-length modulation and the tank's loss at the higher Vcnt1
-(doc/notes/amplitude_temperature.rst).
+The DAC holds a fixed code's amplitude over supply, temperature and process. A mirror of a constant-gm
+copy feeds the string's top, so each tap's drop above the replica foot grows with temperature as the core's
+need does, and the foot is fed by the string current and a blend of both references. A supply sink of
+(VDD - VGS) / 4.4 kohm, rppd and rhigh in series, draws mostly from the string's top, so each tap falls with
+VDD in proportion to its drop above the foot, and more when hot. It offsets the follower's channel-length
+modulation and the tank's loss at the higher Vcnt1 (doc/notes/amplitude_temperature.rst and
+doc/notes/crossing_trim.rst).
 
 ### 1.1 Drawn core
 
@@ -212,15 +214,21 @@ Longer runs outside CI are make targets, whose results are recorded in doc/notes
 against offset), `make plots RUN=path` (the datasheet's plots from a finished sign-off run and the records,
 with matplotlib from PyPI), `make sweep-vcnt2` (amplitude against Vcnt2), `make sweep-band` (band edges
 over supply and temperature), `make sweep-drift` (a fixed code's amplitude over supply and temperature
-at typical process) and `make sweep-detector` (the whole VCO's detector reading 110 ns and 1 us after EN at
-each corner's trimmed code, from which the tester's target reading comes). The last two run on the
-sign-off's netlist, which a sign-off run of the trim or model_tank bench leaves.
+at typical process), `make sweep-detector` (the whole VCO's detector reading 110 ns and 1 us after EN at
+each corner's trimmed code, from which the tester's target reading comes) and `make sweep-crossings` (the
+tester's trim at 3.3 V and 27 C on typical, slow and fast MOS, then the trimmed amplitude, the junction
+margin and the lowest code's start at every crossing of supply and temperature, extracted and on schematic
+transistors). The last three run on the sign-off's netlist, which a sign-off run of the trim or model_tank
+bench leaves.
 
-The sign-off runs five configurations. signoff/kustun.toml (kind models) holds every locked row on the
-whole VCO and the model, and the two planted circuit faults. signoff/kustun_pair.toml, kustun_follower.toml,
-kustun_varactor.toml and kustun_core.toml (kind analog) hold each drawn block's DRC, LVS, extraction and own
-row, and signoff/kustun_crossings.toml holds the start-up rows at the hot, low-supply crossings of the
-specification's ranges. The block configurations run beside the main one, on a core each.
+The sign-off runs six configurations, one after another. signoff/kustun.toml (kind models) holds every
+locked row on the whole VCO and the model, and the two planted circuit faults. signoff/kustun_pair.toml,
+kustun_follower.toml, kustun_varactor.toml and kustun_core.toml (kind analog) hold each drawn block's DRC,
+LVS, extraction and own row. signoff/kustun_crossings.toml holds the start-up rows, the lowest code at the
+bottom of the Vcnt1 span and the trimmed amplitude at the hot, low-supply crossings of the specification's
+ranges, and signoff/kustun_schematic.toml holds the trimmed amplitude, the lowest code at the bottom of the
+Vcnt1 span and the spread before trim over 10 mismatch samples on schematic transistors, which the
+specification names for the trim row.
 
 ## 4 Logic
 
@@ -235,6 +243,8 @@ Icarus, the OpenROAD flow and a planted logic fault) therefore have nothing to j
 - doc/notes/: one note for each design failure met, with its cause and fix, and the recorded sweeps.
 - doc/notes/model.rst: the behavioural model, where its parameters come from and its residual error.
 - doc/attempts/: the attempts on each specification row that was missed, with the run and figure of each.
-- doc/notes/crossings.rst: every block's shortest bench at seven crossings of the specification's ranges.
+- doc/notes/crossings.rst: every block's shortest bench at seven crossings of the specification's ranges, and the
+  tester's trim and the lowest code at every crossing of supply, temperature and process.
+- doc/notes/crossing_trim.rst: the DAC's rework for the trimmed amplitude at every crossing.
 - doc/notes/tank_straps.rst: the tank wires' series resistance and current density, by hand.
 - doc/notes/amplitude_temperature.rst: the DAC's three currents and the drift sweep.
