@@ -49,7 +49,7 @@ rrep    rep  0  1meg
 .control
 set num_threads=1
 * Newton from zero fails at tt and ss_cold and costs a third of a second
-* before gmin stepping, at each of the 24 operating points.
+* before gmin stepping, at each of its operating points.
 option noopiter
 * Trapezoidal steps stopped with a timestep too small 3 ns after the step
 * from 1111 to 0000 with EN high at ss_cold; Gear steps run through, and
@@ -70,29 +70,27 @@ let tstep   = 20n
 set failed  = 0
 
 *---- DC table, EN high
+* One operating point a code, in Gray-code order, so that each starts from
+* the one before with a single trim bit changed. A DC sweep of two bits,
+* which changes both between codes 5 and 6, lost the DAC's operating point
+* there at ss_cold, and ngspice fell back to a false transient one
+* (doc/notes/operating_point.rst, section 4).
 alter @ven[pwl] = [ 0 $&logic ]
-set taps = ( )
-let high = 0
-while high < 4
-  let level2 = (high % 2) * logic
-  let level3 = floor(high / 2) * logic
+foreach code 0 1 3 2 6 7 5 4 12 13 15 14 10 11 9 8
+  let level0 = ($code % 2) * logic
+  let level1 = (floor($code / 2) % 2) * logic
+  let level2 = (floor($code / 4) % 2) * logic
+  let level3 = floor($code / 8) * logic
+  alter @vtrim0[pwl] = [ 0 $&level0 ]
+  alter @vtrim1[pwl] = [ 0 $&level1 ]
   alter @vtrim2[pwl] = [ 0 $&level2 ]
   alter @vtrim3[pwl] = [ 0 $&level3 ]
-  dc vtrim0 0 $&logic $&logic vtrim1 0 $&logic $&logic
-  let sweep = v(vcnt2)
-  if length(sweep) <> 4
-    echo "code_step: DC sweep of bits 0 and 1 gave $&length(sweep) points, not 4"
-    set failed = 1
-  end
-  let low = 0
-  while low < length(sweep)
-    let tap = sweep[low]
-    set taps = ( $taps $&tap )
-    let low = low + 1
-  end
+  op
+  let tap = v(vcnt2)
+  set tap{$code} = "$&tap"
   destroy all
-  let high = high + 1
 end
+set taps = ( $tap0 $tap1 $tap2 $tap3 $tap4 $tap5 $tap6 $tap7 $tap8 $tap9 $tap10 $tap11 $tap12 $tap13 $tap14 $tap15 )
 
 *---- smallest step
 * Vcnt2 must rise with the code. A table that does not has come from a

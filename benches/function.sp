@@ -54,7 +54,9 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(xvco.tp) v(xvco.tn) v(outp) v(outn) v(vdd_src) v(vddd_src) i(vsup) i(vsupd)
-tran 4p 101.001n 0 4p
+* 8 ps steps read the frequency about 0.13% low (benches/vco_deck.py, step
+* notes), well inside the frequency row's window.
+tran 8p 101.001n 0 8p
 let tank = v(xvco.tp) - v(xvco.tn)
 let out  = v(outp) - v(outn)
 wrdata function.txt tank out

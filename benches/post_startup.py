@@ -15,8 +15,8 @@ from kustun.errors import MeasurementError, NoOscillation  # noqa: E402
 # ---- EN rises at 1.0 to 1.1 ns
 ENABLE = 1.05e-9
 
-# ---- startup.sp steps at most 8 ps
-MAX_STEP = 8e-12
+# ---- startup.sp steps at most 12 ps
+MAX_STEP = 12e-12
 
 # ---- about the last ten cycles, as the final amplitude
 TAIL = 5e-9

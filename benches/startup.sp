@@ -56,7 +56,8 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(xvco.tp) v(xvco.tn) v(xvco.vcnt2)
-* 8 ps steps: only the envelope is judged, and it moves by under 0.1%.
+* 12 ps steps: only the envelope is judged, and it moves by under 0.1%
+* against 8 ps (benches/vco_deck.py, step notes).
 * Each run ends 1 ps past its last measure, since a stop on a whole number
 * of steps can leave a rounding remainder that ngspice reports as a
 * timestep too small.
@@ -66,7 +67,7 @@ if vmin_only = 0
 * lowest code
 alterparam code = 0
 reset
-tran 8p 151.001n 0 8p
+tran 12p 151.001n 0 12p
 let tank = v(xvco.tp) - v(xvco.tn)
 wrdata startup_low.txt tank
 meas tran vcnt2_low_start find v(xvco.vcnt2) at=0.9n
@@ -77,7 +78,7 @@ print vcnt2_kick_low_mv
 * highest code
 alterparam code = 1
 reset
-tran 8p 151.001n 0 8p
+tran 12p 151.001n 0 12p
 let tank = v(xvco.tp) - v(xvco.tn)
 wrdata startup_high.txt tank
 meas tran vcnt2_high_start find v(xvco.vcnt2) at=0.9n
@@ -90,7 +91,7 @@ end
 alterparam code = 0
 alterparam vcnt1_offset = 1.7
 reset
-tran 8p 151.001n 0 8p
+tran 12p 151.001n 0 12p
 let tank = v(xvco.tp) - v(xvco.tn)
 wrdata startup_low_vmin.txt tank
 meas tran vcnt2_low_vmin_start find v(xvco.vcnt2) at=0.9n

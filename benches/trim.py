@@ -1,6 +1,10 @@
 # ------------------------------------------------------------------------------
 # trim.py    tester trim at 3.3 V, 27 C and corner confirmation
 # ------------------------------------------------------------------------------
+import dataclasses
+import fcntl
+import hashlib
+import json
 import math
 import os
 import re
@@ -36,10 +40,50 @@ reads = {}
 # EN, sooner than ENABLE_WAIT (vco_deck, timing). A second read of a code
 # (the fifth read usually is one) is the same simulation, so its first
 # result is returned.
+#
+# The band and junction_supply runs trim at the tester's 3.3 V and 27 C on
+# typical process, as the tt run does, with the same netlist and a header
+# that differs only in the supply and temperature that every read sets
+# again. Their reads are therefore shared: a read is keyed by the netlist,
+# the header without those lines, the code and the read's own settings, and
+# the first run to need it simulates it under a lock while the others wait
+# and take its result. A run whose header differs in anything else
+# (process, passives, mismatch seed) has its own key.
+SHARED = folder.parent / "shared_reads"
+OWN_LINES = re.compile(r"^(\*.*|\.temp .*|\.param vddd?=.*)$")
+
+
+def read_key(code):
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text().splitlines()
+    digest = hashlib.sha256()
+    digest.update(Path(os.environ["SIGNOFF_NETLIST"]).read_bytes())
+    digest.update("\n".join(line for line in header if not OWN_LINES.match(line)).encode())
+    digest.update(f"{code} {TESTER} {vco_deck.READ_STOP} {vco_deck.AMPLITUDE_STEP}".encode())
+    return digest.hexdigest()[:24]
+
+
+def shared_read(code):
+    SHARED.mkdir(exist_ok=True)
+    key = read_key(code)
+    with open(SHARED / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        record = SHARED / f"{key}.json"
+        if record.exists():
+            fields = json.loads(record.read_text())
+            fields["condition"] = vco_deck.Condition(**fields["condition"])
+            print(f"read_code{code:02d}: shared read {key}", file=sys.stderr)
+            return vco_deck.Run(**fields)
+        run = vco_deck.transient(folder, f"read_code{code:02d}", code, TESTER.vdd - 1.0, TESTER,
+                                 stop=vco_deck.READ_STOP, step=vco_deck.AMPLITUDE_STEP)
+        partial = record.with_suffix(".part")
+        partial.write_text(json.dumps(dataclasses.asdict(run)))
+        partial.rename(record)
+        return run
+
+
 def read(code, settings=SETTINGS):
     if code not in reads:
-        reads[code] = vco_deck.transient(folder, f"read_code{code:02d}", code, TESTER.vdd - 1.0, TESTER,
-                                         stop=vco_deck.READ_STOP, step=vco_deck.AMPLITUDE_STEP)
+        reads[code] = shared_read(code)
     return reads[code].reading
 
 
@@ -79,8 +123,8 @@ if sample and corner == TESTER:
 
 
 # No row reads the frequency at VDD - 1.0 V, so that point takes 8 ps. The
-# Vcnt2 term's slope moves by under 3% with it. A read's 12 ps would move
-# it by about 7%, so the tester's read does not stand for it.
+# Vcnt2 term's slope moves by under 3% with it. A read's step (12 ps then)
+# moved it by about 7%, so the tester's read does not stand for it.
 def confirmation(offset):
     step = vco_deck.COARSE_STEP if offset == 1.0 else vco_deck.FINE_STEP
 

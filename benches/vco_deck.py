@@ -42,13 +42,14 @@ TANK_DIFFERENTIAL = 2.1e-12
 
 # Trapezoidal steps of 4 ps read the frequency 0.03% low, 8 ps 0.13% low
 # and 12 ps 0.3% low, while the amplitude moves by under 0.1% and the
-# detector's reading by 0.02%. Runs whose frequency or harmonics are judged
-# take 4 ps, the confirmation at VDD - 1.0 V 8 ps, and detector reads and
-# runs judged on the tank's amplitude alone 12 ps, which reads code 0 at
-# ss_cold 0.04% above 8 ps.
+# detector's reading by 0.02%. From 12 to 16 ps the amplitude moves by under
+# 0.1% and the reading by under 0.06% (codes 0 and 6 at tt, 3.3 V, 27 C,
+# hand-run at 12:10 UTC on 2026-12-26). Runs whose frequency or harmonics
+# are judged take 4 ps, the confirmation at VDD - 1.0 V 8 ps, and detector
+# reads and runs judged on the tank's amplitude alone 16 ps.
 FINE_STEP = 4e-12
 COARSE_STEP = 8e-12
-AMPLITUDE_STEP = 12e-12
+AMPLITUDE_STEP = 16e-12
 
 # A run whose stop is a whole number of steps can end on a remainder of
 # 1e-23 s from rounding, which ngspice reports as a timestep too small (seen

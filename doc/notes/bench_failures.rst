@@ -36,3 +36,26 @@ The run was repeated from that run's deck with Gear integration and with a 10 ns
 20 ns (scratch runs). Both ran through, and every settling time moved by under 2 ns against the
 trapezoidal run: the slowest step, 0000 to 1111 with EN high, gave 2.3017 us with Gear and 2.3029 us with
 10 ns steps, against 2.3026 us. The code-step bench now integrates with Gear, which costs nothing.
+
+4 Code-step table and CPU time after the DAC's rework
+=====================================================
+
+The clean-clone CI run started at 11:15 UTC on 2026-12-26 (commit 938b334) ended SIGNOFF FAIL on two
+counts. The code-step bench's DC table at ss_cold read code 6 at 1.905 V: its DC sweep of the two low bits
+changes both between codes 5 and 6, the operating point found no path there, and ngspice fell back to a
+false transient one (operating-point note, section 4). The bench caught it, as its monotonic check is
+meant to, and the planted fault dac_filter_wait could then catch nothing. The table is now one operating
+point a code in Gray-code order, each starting from the one before with one trim bit changed, which gives
+a monotonic table with a smallest step of 11.97 mV at ss_cold, and found no false point at any of the 27
+crossings of tt/ss/ff, 3.0/3.3/3.6 V and -40/27/85 C with the reworked DAC (hand-run scans started at
+11:45 UTC on 2026-12-26, not kept).
+
+The same run used 8849 s of CPU against the 7,000 that this project keeps as its own bound. The model
+bench, which the rework did not touch, took 202 s against 157 s in the run of 2026-12-25 and 208 s when
+run alone after it, so this machine ran about 30% slower than the one of that run, and the new rows added
+about 1,100 s. Four bench changes take the time down without easing a limit. The tester's reads, the codes
+bench and the spread before trim run at 16 ps, which moves the amplitude by under 0.1% and the reading by
+under 0.06% against 12 ps (benches/vco_deck.py). The start-up bench runs at 12 ps, where the amplitude
+moves by under 0.1% against 8 ps. The function bench runs at 8 ps, which reads the frequency about 0.13%
+low, inside its row's window. The trim bench's band and junction_supply runs share the tt run's reads at
+3.3 V and 27 C, which are the same simulations, under a lock, instead of repeating them.

@@ -49,3 +49,9 @@ bench's taps are monotonic at the three corners (run at 10:30 UTC on 2026-12-26)
 by about +3.5 mV at -40 C and -2 mV at 85 C against the tester's point, under 1.2% of amplitude. The string
 mirror keeps its 30 copies of a 24 uA branch, on which the power-up settling of Vcnt2 rests (design review,
 section 11): 31.2 us at ss_cold against 40 us (reference bench run at 10:25 UTC on 2026-12-26).
+
+A whole-VCO DC sweep of two trim bits at once still lost the operating point once at ss_cold with the
+40-copy feed, in the code-step bench of the CI run started at 11:15 UTC on 2026-12-26. That bench now takes
+one operating point a code in Gray-code order, so that each starts from the one before with a single bit
+changed, and a scan of that order over the 27 crossings found no false point (bench-failures note,
+section 4).
