@@ -35,8 +35,8 @@ Every figure in this datasheet names its source. "Transistors" means the whole V
 pair and the follower as extracted from their layout (capacitance only), and the DAC, detector, buffer and
 varactor bank as schematics with junction areas, the bank carrying the wiring that its own extraction finds
 as estimated loads. "Model" means the Verilog-A model of section 10 with its parameters from block runs at
-the same corner. Unless stated, a figure comes from the clean-clone CI run started at 18:44 UTC on
-2026-12-25 on commit 539c8bc (`.ci/run`), called the CI run below.
+the same corner. Unless stated, a figure comes from the clean-clone CI run started at 12:07 UTC on 2026-12-26 on commit 6512861
+(`.ci/run`), called the CI run below.
 
 2 Pins
 ======
@@ -84,36 +84,38 @@ The corners of the specification are tt (3.3 V, 27 C), ss_cold (slow MOS, worst-
 =================
 
 The specification's rows are given in the following table, on transistors at Vcnt1 = VDD - 1.0 V and the
-trimmed code unless stated. The trimmed code is 6 at tt, 10 at ss_cold and 2 at ff_hot.
+trimmed code unless stated. The trimmed code is 5 at tt, 11 at ss_cold and 2 at ff_hot.
 
 .. csv-table::
    :header: "Row", "Limit", "tt", "ss_cold", "ff_hot", "Source"
    :widths: 34, 18, 12, 12, 12, 12
 
-   "Frequency, mid code", "2.318 to 2.562 GHz at tt, 2.196 to 2.684 GHz", "2.4720 GHz", "2.3863 GHz", "2.5466 GHz", "transistors"
-   "Swing at the divider input, mid code", "at least 0.3 V", "0.827 V", "0.628 V", "0.911 V", "transistors"
-   "Power at 3.3 V, mid code", "at most 65 mW", "44.8 mW", "", "", "transistors"
-   "Standby current from VDD, EN low (reported)", "", "2.66 mA", "2.23 mA", "3.15 mA", "transistors"
-   "EN_HV above VDD over the run (own row)", "-50 to 20 mV", "12.1 mV", "9.8 mV", "10.1 mV", "transistors"
-   "Start-up to 90%, lowest code", "at most 200 ns", "28.6 ns", "36.3 ns", "24.6 ns", "transistors"
-   "Start-up to 90%, highest code", "at most 200 ns", "17.7 ns", "20.4 ns", "15.7 ns", "transistors"
-   "Weakest code's amplitude", "at least 0.2 V", "0.798 V", "0.546 V", "0.927 V", "transistors"
-   "Reference after a 1 us VDD ramp", "at most 5 us", "0.218 us", "0.215 us", "0.216 us", "transistors"
-   "Reference from zero current (own row)", "at most 5 us", "0.447 us", "0.575 us", "0.399 us", "transistors"
-   "Vcnt2 within 2 mV after the ramp (own row)", "at most 40 us", "25.6 us", "29.1 us", "22.3 us", "transistors"
-   "Code write to Vcnt2 settled (own row)", "at most 4 us", "2.02 us", "2.30 us", "1.75 us", "transistors"
+   "Frequency, mid code", "2.318 to 2.562 GHz at tt, 2.196 to 2.684 GHz", "2.4698 GHz", "2.3844 GHz", "2.5468 GHz", "transistors"
+   "Swing at the divider input, mid code", "at least 0.3 V", "0.824 V", "0.647 V", "0.879 V", "transistors"
+   "Power at 3.3 V, mid code", "at most 65 mW", "41.4 mW", "", "", "transistors"
+   "Standby current from VDD, EN low (reported)", "", "1.68 mA", "1.31 mA", "2.13 mA", "transistors"
+   "EN_HV above VDD over the run (own row)", "-50 to 20 mV", "12.0 mV", "10.2 mV", "10.0 mV", "transistors"
+   "Start-up to 90%, lowest code", "at most 200 ns", "27.7 ns", "33.8 ns", "24.8 ns", "transistors"
+   "Start-up to 90%, highest code", "at most 200 ns", "19.3 ns", "22.4 ns", "18.6 ns", "transistors"
+   "Start-up to 90%, lowest code, Vcnt1 = VDD - 1.7 V (own row)", "at most 200 ns", "34.9 ns", "56.3 ns", "29.2 ns", "transistors"
+   "Lowest code at 150 ns, Vcnt1 = VDD - 1.7 V (own row)", "at least 0.2 V", "0.644 V", "0.377 V", "0.805 V", "transistors"
+   "Weakest code's amplitude", "at least 0.2 V", "0.830 V", "0.592 V", "0.923 V", "transistors"
+   "Reference after a 1 us VDD ramp", "at most 5 us", "0.218 us", "0.214 us", "0.216 us", "transistors"
+   "Reference from zero current (own row)", "at most 5 us", "0.445 us", "0.571 us", "0.399 us", "transistors"
+   "Vcnt2 within 2 mV after the ramp (own row)", "at most 40 us", "27.1 us", "31.2 us", "23.5 us", "transistors"
+   "Code write to Vcnt2 settled (own row)", "at most 4 us", "2.31 us", "2.66 us", "1.99 us", "transistors"
    "Detector reading at 110 ns against 1 us (own rows)", "at most 0.5%", "0.005%", "0.011%; 0.001% at 3.3 V, 27 C", "0.006%; 0.005% at 3.3 V, 27 C", "detector bench"
-   "Amplitude error after trim", "at most 10%", "0.10%", "6.11%", "1.58%", "transistors"
+   "Amplitude error after trim", "at most 10%", "0.94%", "3.80%", "2.21%", "transistors"
    "Target within the code range (own row)", "0", "0", "0", "0", "transistors"
-   "Amplitude at mid code before trim", "reported", "1.076 V", "0.885 V", "1.177 V", "transistors"
-   "Current-limited regime", "at least 0.5", "0.954", "1.007", "0.870", "transistors"
-   "Junction margin, trimmed", "at least 0 V", "0.334 V", "0.024 V", "0.670 V", "transistors"
-   "HD3, trimmed, worst over Vcnt1", "at most -30 dBc", "-49.1 dBc", "-48.6 dBc", "-45.1 dBc", "transistors"
-   "Tuning range from Vcnt1", "at least 6%", "7.62%", "9.72%", "6.20%", "transistors"
-   "Phase noise at 1 MHz, Leeson estimate, worst over Vcnt1", "at most -115 dBc/Hz", "-124.52 dBc/Hz", "-124.45 dBc/Hz", "-123.78 dBc/Hz", "transistors"
-   "Model agreement, mid code (model against transistors)", "at most 1%", "0.78%", "", "", "model"
-   "Model amplitude, mid code (own row, model)", "0.9 to 1.1 V", "1.030 V", "", "", "model"
-   "Model tuning range, mid code (model, reported)", "", "7.24%", "9.27%", "6.08%", "model"
+   "Amplitude at mid code before trim", "reported", "1.072 V", "0.913 V", "1.136 V", "transistors"
+   "Current-limited regime", "at least 0.5", "0.949", "1.018", "0.858", "transistors"
+   "Junction margin, trimmed", "at least 0 V", "0.340 V", "0.014 V", "0.674 V", "transistors"
+   "HD3, trimmed, worst over Vcnt1", "at most -30 dBc", "-49.4 dBc", "-48.3 dBc", "-45.3 dBc", "transistors"
+   "Tuning range from Vcnt1", "at least 6%", "7.62%", "9.70%", "6.20%", "transistors"
+   "Phase noise at 1 MHz, Leeson estimate, worst over Vcnt1", "at most -115 dBc/Hz", "-124.41 dBc/Hz", "-124.68 dBc/Hz", "-123.72 dBc/Hz", "transistors"
+   "Model agreement, mid code (model against transistors)", "at most 1%", "0.77%", "", "", "model"
+   "Model amplitude, mid code (own row, model)", "0.9 to 1.1 V", "1.027 V", "", "", "model"
+   "Model tuning range, mid code (model, reported)", "", "7.24%", "9.24%", "6.06%", "model"
 
 The band rows are judged at typical process and the tester's code over supply and temperature, as given in
 the following table. band_low is out of reach once the amplitude is held for the trim row, and stays
@@ -123,20 +125,30 @@ printed as unmet (three attempts, design review Y1).
    :header: "VDD, temp", "f at VDD - 1.7 V (at most 2.400 GHz)", "f at VDD - 0.3 V (at least 2.4835 GHz)", "Junction margin (at least 0 V)"
    :widths: 16, 28, 28, 28
 
-   "3.0 V, -40 C", "2.3305 GHz", "2.5398 GHz", "0.080 V"
-   "3.0 V, 85 C", "2.2575 GHz", "2.5006 GHz", "0.048 V"
-   "3.6 V, -40 C", "2.4448 GHz, missed", "2.5981 GHz", "0.675 V"
-   "3.6 V, 85 C", "2.3934 GHz", "2.5628 GHz", "0.608 V"
+   "3.0 V, -40 C", "2.3304 GHz", "2.5402 GHz", "0.086 V"
+   "3.0 V, 85 C", "2.2571 GHz", "2.5001 GHz", "0.040 V"
+   "3.6 V, -40 C", "2.4447 GHz, missed", "2.5985 GHz", "0.682 V"
+   "3.6 V, 85 C", "2.3936 GHz", "2.5631 GHz", "0.614 V"
 
-The band's offset from its centre (2441.75 MHz) at slow and fast process is -79.0 MHz at ss_cold and
-+103.2 MHz at ff_hot. Before trim, the mid code (8) gives 1.076, 0.885 and 1.177 V of tank amplitude at the
-three corners, and 1.049 to 1.112 V over 10 mismatch samples at tt.
+The band's offset from its centre (2441.75 MHz) at slow and fast process is -79.2 MHz at ss_cold and
++103.5 MHz at ff_hot. Before trim, the mid code (8) gives 1.072, 0.913 and 1.136 V of tank amplitude at the
+three corners, and 1.033 to 1.111 V over 10 mismatch samples at tt. On schematic transistors, each pair,
+follower and enable-switch finger a device with its share of the shared diffusions as the extraction reads
+them, the mid code gives 0.995 to 1.073 V over the same 10 samples at tt (kustun_schematic configuration).
+
+The corners above pair slow MOS with cold and fast MOS with heat. At every crossing of 3.0/3.3/3.6 V and
+-40/27/85 C with typical, slow and fast MOS and their paired passives, the trimmed amplitude of a nominal
+part is within 10% of 1.0 V, at worst 6.91% low with the pair and follower extracted and 7.87% low on
+schematic transistors, at slow MOS, 3.0 V and 85 C (kustun_crossings and kustun_schematic configurations,
+and make sweep-crossings, doc/notes/crossings.rst section 5). Two figures miss at slow MOS: the lowest code
+does not start at Vcnt1 = VDD - 1.7 V at 85 C, and the trimmed code's junction is forward-biased by 22 to
+29 mV at the lowest Vcnt1 at 3.0 V and 27 or 85 C (section 12).
 
 5 Tuning
 ========
 
 The frequency against Vcnt1 at every corner is shown below at the mid code, from the model (make records,
-run in the CI run's clean clone from 19:02 UTC on 2026-12-25, called the records run below) with the
+run in the CI run's clean clone from 12:32 UTC on 2026-12-26, called the records run below) with the
 transistors' points at tt from the CI run's model bench.
 
 .. image:: figures/frequency_vcnt1.png
@@ -150,12 +162,12 @@ its 1,392 tuning points and 30 phase-noise points ran with no failed point.
    :header: "Corner", "Code", "f at VDD - 1.7 V", "f at VDD - 0.3 V", "Tuning", "Gain (MHz/V)"
    :widths: 14, 8, 18, 18, 10, 16
 
-   "tt", "8", "2.3514 GHz", "2.5285 GHz", "7.26%", "90 to 184"
-   "tt", "6", "2.3530 GHz", "2.5301 GHz", "7.25%", "90 to 185"
-   "ss_cold", "8", "2.2398 GHz", "2.4579 GHz", "9.28%", "102 to 247"
-   "ss_cold", "10", "2.2417 GHz", "2.4572 GHz", "9.17%", "101 to 250"
-   "ff_hot", "8", "2.4438 GHz", "2.5972 GHz", "6.09%", "82 to 151"
-   "ff_hot", "2", "2.4514 GHz", "2.6030 GHz", "6.00%", "81 to 149"
+   "tt", "8", "2.3516 GHz", "2.5286 GHz", "7.26%", "90 to 184"
+   "tt", "5", "2.3532 GHz", "2.5304 GHz", "7.25%", "90 to 185"
+   "ss_cold", "8", "2.2398 GHz", "2.4572 GHz", "9.26%", "102 to 248"
+   "ss_cold", "11", "2.2418 GHz", "2.4565 GHz", "9.14%", "101 to 249"
+   "ff_hot", "8", "2.4471 GHz", "2.6002 GHz", "6.07%", "82 to 151"
+   "ff_hot", "2", "2.4529 GHz", "2.6047 GHz", "6.00%", "81 to 149"
 
 The model reads 0.5 to 0.8% below the transistors at tt (section 10), so its band edges are that much low.
 
@@ -180,8 +192,8 @@ Step  Action                                     Wait and reason
 ====  =========================================  ======================================================
 1     EN low, write the code on TRIM0..3
 2     wait                                       5 us: after the slowest write Vcnt2 comes within a
-                                                 quarter of the smallest code step in 2.02, 2.30
-                                                 and 1.75 us at tt, ss_cold and ff_hot
+                                                 quarter of the smallest code step in 2.31, 2.66
+                                                 and 1.99 us at tt, ss_cold and ff_hot
 3     EN high
 4     wait                                       1 us: the reading 110 ns after EN is within 0.5% of
                                                  its 1 us value at every corner (detector_settling)
@@ -203,11 +215,12 @@ is trimmed as if they rose. The DAC's taps are monotonic by construction (each t
 the one below), so this needs a fault in the string or the switch tree, and the trim does not find such a
 fault.
 
-After trim, the amplitude at VDD - 1.0 V is within 0.10, 6.11 and 1.58% of 1.0 V at the three corners and
-within 0.03 to 2.75% over 10 mismatch samples at tt. At ss_cold the two codes nearest the target read 1.8%
-below and 5.8% above it, so the trim lands 6.11% low there. At a fixed code the amplitude moves across the
+After trim, the amplitude at VDD - 1.0 V is within 0.94, 3.80 and 2.21% of 1.0 V at the three corners and
+within 0.04 to 1.50% over 10 mismatch samples at tt. On slow MOS the two codes nearest the target read 2.4%
+below and 2.2% above it at 3.3 V and 27 C, and the rest of the 3.80% at ss_cold is the drift to 3.0 V and
+-40 C. At a fixed code the amplitude moves across the
 Vcnt1 span, because the coil's parallel resistance grows as f squared and the bank's loss falls as Vcnt1
-rises. At tt the trimmed code reads -17.6% and +10.2%, and at ss_cold -28.0% and +18.0%, at the ends of the
+rises. At tt the trimmed code reads -17.9% and +10.5%, and at ss_cold -27.6% and +17.2%, at the ends of the
 span.
 
 7 Start-up, enable and standby
@@ -215,8 +228,10 @@ span.
 
 The start-up of the lowest code at tt after EN rises at 1 ns is shown below (CI run, startup bench). The
 tank's 1 mV imbalance is a charge kick 9 ns after EN, once CT is up (doc/notes/start_imbalance.rst), and
-those 9 ns count in the figures. The lowest code reaches 90% of its final amplitude in 28.6, 36.3 and
-24.6 ns and the highest in 17.7, 20.4 and 15.7 ns at tt, ss_cold and ff_hot.
+those 9 ns count in the figures. The lowest code reaches 90% of its final amplitude in 27.7, 33.8 and
+24.8 ns and the highest in 19.3, 22.4 and 18.6 ns at tt, ss_cold and ff_hot. At Vcnt1 = VDD - 1.7 V, where
+the tank's loss is highest, the lowest code reaches 90% in 34.9, 56.3 and 29.2 ns; at slow MOS and 85 C it
+does not start there (section 12).
 
 .. image:: figures/startup.png
 
@@ -226,10 +241,10 @@ The waits that a host must keep are given in the following table.
 Event                                 Wait            Reason
 ====================================  ==============  =====================================================
 VDD ramp (1 us) to the first enable   40 us           the DAC's gate filters settle, Vcnt2 within 2 mV in
-                                                      25.6, 29.1 and 22.3 us at tt, ss_cold and ff_hot
+                                                      27.1, 31.2 and 23.5 us at tt, ss_cold and ff_hot
                                                       (vcnt2_powerup row)
-Trim code write to EN high            5 us            Vcnt2 within a quarter of a code step in 2.02,
-                                                      2.30 and 1.75 us at tt, ss_cold and ff_hot
+Trim code write to EN high            5 us            Vcnt2 within a quarter of a code step in 2.31,
+                                                      2.66 and 1.99 us at tt, ss_cold and ff_hot
                                                       (code_settle row)
 EN high to a detector read            1 us            DET and REP within 0.5% of their final
                                                       difference from 110 ns on (detector_settling)
@@ -238,19 +253,19 @@ EN high to 90% of the amplitude       200 ns          start-up rows, section 4
 
 With EN low the core, buffer and detector are off, while the DAC's references, string and foot keep
 running, so that Vcnt2 is already settled when EN rises and the start-up needs no wait for the DAC. The
-macro then draws 2.66, 2.23 and 3.15 mA from VDD at tt, ss_cold and ff_hot (standby_current, reported),
-almost all of it in the DAC, whose string current, foot feed and supply sink alone come to about 2.5 mA
+macro then draws 1.68, 1.31 and 2.13 mA from VDD at tt, ss_cold and ff_hot (standby_current, reported),
+almost all of it in the DAC, whose string mirror, foot feed and supply sink alone come to about 1.5 mA
 at tt (doc/notes/dac.rst). VDDD feeds only the static inputs of the level shifters.
 
 8 Phase noise
 =============
 
-The Leeson estimate of the transistors at 1 MHz, worst over Vcnt1 at the trimmed code, is -124.52,
--124.45 and -123.78 dBc/Hz at tt, ss_cold and ff_hot (trim bench). It joins the transient amplitude, the
+The Leeson estimate of the transistors at 1 MHz, worst over Vcnt1 at the trimmed code, is -124.41,
+-124.68 and -123.72 dBc/Hz at tt, ss_cold and ff_hot (trim bench). It joins the transient amplitude, the
 loaded tank's Rp and QL from an AC sweep with the pair's loop opened, and the device noise factor from
 .noise at the switching bias. The
-frequency modulation by the noise of Vcnt2 is a separate term, -134.7 dBc/Hz at the same point, and the
-sum of both is -124.1 dBc/Hz at tt.
+frequency modulation by the noise of Vcnt2 is a separate term, -134.2 dBc/Hz at the same point, and the
+sum of both is -124.0 dBc/Hz at tt.
 
 The model's estimate against offset at tt and the mid code is shown below (records run). It is an estimate
 of the 1/df^2 region only. The flicker-noise region below a few hundred kHz, the up-conversion of the
@@ -296,15 +311,15 @@ table (CI run, model bench).
    :header: "Vcnt1 (V)", "f model (GHz)", "f transistors (GHz)", "Error", "A model (V)", "A transistors (V)", "L(1 MHz) model", "L(1 MHz) transistors"
    :widths: 10, 12, 14, 9, 11, 14, 15, 15
 
-   "1.60", "2.3493", "2.3605", "-0.48%", "0.902", "0.909", "-125.1 dBc/Hz", "-125.3 dBc/Hz"
-   "1.95", "2.4071", "2.4218", "-0.61%", "0.975", "1.005", "-125.6 dBc/Hz", "-125.8 dBc/Hz"
-   "2.30", "2.4536", "2.4705", "-0.69%", "1.030", "1.074", "-125.9 dBc/Hz", "-126.1 dBc/Hz"
-   "2.65", "2.4924", "2.5110", "-0.74%", "1.074", "1.127", "-126.2 dBc/Hz", "-126.3 dBc/Hz"
-   "3.00", "2.5259", "2.5456", "-0.78%", "1.111", "1.169", "-126.4 dBc/Hz", "-126.4 dBc/Hz"
+   "1.60", "2.3495", "2.3607", "-0.47%", "0.900", "0.905", "-125.1 dBc/Hz", "-125.2 dBc/Hz"
+   "1.95", "2.4073", "2.4219", "-0.60%", "0.972", "1.001", "-125.6 dBc/Hz", "-125.8 dBc/Hz"
+   "2.30", "2.4537", "2.4706", "-0.68%", "1.027", "1.071", "-125.9 dBc/Hz", "-126.1 dBc/Hz"
+   "2.65", "2.4926", "2.5111", "-0.74%", "1.071", "1.124", "-126.2 dBc/Hz", "-126.3 dBc/Hz"
+   "3.00", "2.5261", "2.5458", "-0.77%", "1.108", "1.166", "-126.4 dBc/Hz", "-126.4 dBc/Hz"
 
 The phase-noise columns are both Leeson estimates, the model's from its own tank and the transistors' from
-the open-loop tank at each point. The largest frequency error is 0.78% at VDD - 0.3 V against the
-specification's 1%. The model's amplitude reads 0.8 to 5.0% below the transistors', more as Vcnt1 rises.
+the open-loop tank at each point. The largest frequency error is 0.77% at VDD - 0.3 V against the
+specification's 1%. The model's amplitude reads 0.6 to 5.0% below the transistors', more as Vcnt1 rises.
 The cause has not been isolated: the EN_HV decoupling raised the transistors' amplitude at a fixed code by
 2.8% at tt through CT's ripple (doc/notes/enable_gate.rst), and the model has no such term. The model reads low at every point, by more as Vcnt1 rises, mostly because the pair's
 capacitance falls with the swing while the model's fixed capacitance does not (doc/notes/model.rst).
@@ -325,8 +340,14 @@ The items that are not met or not built are listed in signoff/pending, each with
 - band_low, out of reach: f at VDD - 1.7 V is 2.4448 GHz at tt, 3.6 V, -40 C against at most 2.400 GHz,
 - the varactor bank's extraction and its ratio row (tool items: the bank is simulated as its schematic
   with its extracted wiring),
-- the fixed code's amplitude drift at 3.0 V, 85 C (-7.5% against the plan's 4%, make sweep-drift run
-  started at 17:12 UTC on 2026-12-25),
+- the fixed code's amplitude drift at 3.0 V, 85 C (-5.25% at tt and code 5 against the plan's 4%, make
+  sweep-drift run started at 10:58 UTC on 2026-12-26),
+- the lowest code's start at Vcnt1 = VDD - 1.7 V at slow MOS and 85 C, out of reach: it does not start at
+  3.0 V and has grown to 0.030 V at 150 ns at 3.3 V, while the code range must keep code 0 below fast
+  parts' target (three attempts, doc/attempts/start_vmin_1.rst to start_vmin_3.rst),
+- the junction margin at slow MOS and 3.0 V at the lowest Vcnt1, -22.0 mV at 85 C and -25.3 mV at 27 C,
+  which conflicts with the trimmed amplitude at 85 C (doc/notes/crossing_trim.rst),
+- the tuning range at fast MOS, 3.6 V and -40 C, 5.50% against 6% (measured before the DAC's rework),
 - the device ratings of section 9 outside the level shifters,
 - the switched-capacitor coarse band bank, the power-down pin, and the layout of every block outside the
   core and of the assembled macro.

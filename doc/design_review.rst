@@ -682,7 +682,7 @@ runs that cover them; C1 is the fault that led to the rework.
      - At slow MOS, 3.0 V and 85 C the tester's code gave 14.2% low, and code 0 died at Vcnt1 = VDD - 1.7 V:
        the DAC's slopes were fitted at typical process.
      - fails amp_trim, every_code
-     - DAC reworked: 7.02%. Code 0 still dies there (pending).
+     - DAC reworked: 6.91%. Code 0 still dies there (pending).
      - crossing and schematic configurations
    * - F1
      - With string and feed mirrors of 60 and 40 copies of inputs two and three times smaller, Vcnt2 took
@@ -691,7 +691,7 @@ runs that cover them; C1 is the fault that led to the rework.
      - fails the 40 us Vcnt2 row
      - String mirror of 30 copies of a 24 uA input. A feed of 13 copies of a 28 uA input, tried with it,
        lost the DAC's operating point at slow MOS and 3.0 V (operating-point note, section 4), so the feed
-       keeps 40 copies. Fixed: VCNT2_SETTLE at ss_cold, tt and ff_hot (CI run in the README).
+       keeps 40 copies. Fixed: 31.2, 27.1 and 23.5 us at ss_cold, tt and ff_hot (CI run of the README).
      - reference bench, Vcnt2 settle rows
    * - F2
      - At slow MOS, 3.0 V and 85 C the tester's code forward-biased the candidate's junction by 27.5 mV at

@@ -59,3 +59,10 @@ under 0.06% against 12 ps (benches/vco_deck.py). The start-up bench runs at 12 p
 moves by under 0.1% against 8 ps. The function bench runs at 8 ps, which reads the frequency about 0.13%
 low, inside its row's window. The trim bench's band and junction_supply runs share the tt run's reads at
 3.3 V and 27 C, which are the same simulations, under a lock, instead of repeating them.
+
+With these changes the clean-clone CI run started at 12:07 UTC on 2026-12-26 (commit 6512861) ended green
+with 7657 s of CPU, still over the 7,000. The steps gained less than their ratio, since at 16 ps the
+integrator's own error control already sets most steps (the codes bench's run at code 5 takes 5112 points
+at 12 ps, 4275 at 16 ps and 4064 at 20 ps). The bound stays unmet on this machine, and is written down in
+the README beside the run's time.
+

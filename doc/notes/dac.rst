@@ -103,19 +103,19 @@ Output resistance, min (ohm)   1179      1217      1151
 Noise at VCNT2, max (nV/rtHz)  5.89      4.31      7.94
 =============================  ========  ========  ========  ==========
 
-The 4 nV/rtHz budget applies at CT, after the follower. The trim bench gives CT_NOISE at CT at tt,
-ss_cold and ff_hot (CI run in the README), and a Vcnt2 phase-noise term near -135 dBc/Hz. At VCNT2 the
-largest terms at 1 MHz are the second filter resistor of the string mirror, the string mirror itself with
-its degeneration, and the foot devices. The reference's start-up rows are in the reference bench
-(settle_us, and zero_start_us from the forced zero-current state at constant VDD), each the later of the
-two loops. With either loop's start-up device (MS or MS2) removed in a private copy of the netlist, that
-copy never reaches the normal current and the bench prints a failure instead of a time.
+The 4 nV/rtHz budget applies at CT, after the follower. The trim bench gives 1.76, 1.37 and 2.25 nV/rtHz at
+CT at tt, ss_cold and ff_hot (CI run of the README), and a Vcnt2 phase-noise term near -134 dBc/Hz. At VCNT2
+the largest terms at 1 MHz are the second filter resistor of the string mirror, the string mirror itself
+with its degeneration, and the foot devices. The reference's start-up rows are in the reference bench
+(settle_us, and zero_start_us from the forced zero-current state at constant VDD), each the later of the two
+loops. With either loop's start-up device (MS or MS2) removed in a private copy of the netlist, that copy
+never reaches the normal current and the bench prints a failure instead of a time.
 
-After a 1 us supply ramp, Vcnt2 comes within 2 mV of its final value (vcnt2_settle_us) 25.6 us after the
-ramp at tt, ss_cold and ff_hot: VCNT2_SETTLE (CI run in the README). This is the wait to be stated between power-up and
-the first enable. It is set by the mirrors' gate filters, whose dominant time constant is about 3 us and
-which must attenuate the mirrors' noise at 1 MHz. A faster filter raises the noise at CT, which is the
-limit. A code change does not involve these filters.
+After a 1 us supply ramp, Vcnt2 comes within 2 mV of its final value (vcnt2_settle_us) 27.1 us after the
+ramp at tt, 31.2 us at ss_cold and 23.5 us at ff_hot (CI run of the README). This is the wait to be stated
+between power-up and the first enable. It is set by the mirrors' gate filters, whose dominant time constant
+is about 3 us and which must attenuate the mirrors' noise at 1 MHz. A faster filter raises the noise at CT,
+which is the limit. A code change does not involve these filters.
 
 4 Failures met during design
 ============================

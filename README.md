@@ -75,116 +75,135 @@ doc/notes/tank_straps.rst and the design review (W8).
 
 ## 2 Results
 
-The figures below come from the CI run on a clean clone started at 18:44 UTC on 2026-12-25, on commit
-539c8bc (`.ci/run`, which ran `make check`, with an empty HOME on this 8-core machine). Every figure of the
+The figures below come from the CI run on a clean clone started at 12:07 UTC on 2026-12-26, on commit
+6512861 (`.ci/run`, which ran `make check`, with an empty HOME on this 8-core machine). Every figure of the
 main configuration is from the whole VCO with the pair and the follower extracted (capacitance only) and
 the DAC, detector, buffer and varactor bank schematic, the bank with its drawn wiring as estimated loads
-(section 1.1), except the three rows marked as the model's. signoff prints such a figure as "on the
-schematic", since part of the circuit is. The main run ended `SIGNOFF OPEN`, so every row that failed
-stands in signoff/pending. The specification's rows are given in the following table, at mid Vcnt1
-(VDD - 1.0 V) unless stated. The datasheet gives the same figures with the rest of the run.
+(section 1.1), except the rows marked as the model's. signoff prints such a figure as "on the schematic",
+since part of the circuit is. The main run ended `SIGNOFF OPEN`, so every row that failed stands in
+signoff/pending. The specification's rows are given in the following table, at mid Vcnt1 (VDD - 1.0 V)
+unless stated. The datasheet gives the same figures with the rest of the run.
 
 | Row | Limit | tt (3.3 V, 27 C) | ss_cold (3.0 V, -40 C) | ff_hot (3.6 V, 85 C) | Status |
 |---|---|---|---|---|---|
-| Frequency, mid code | 2.318 to 2.562 GHz at tt, 2.196 to 2.684 GHz | 2.4720 GHz | 2.3863 GHz | 2.5466 GHz | met |
-| Swing at the divider input, mid code | at least 0.3 V | 0.827 V | 0.628 V | 0.911 V | met |
-| Power at 3.3 V, mid code | at most 65 mW | 44.8 mW | | | met |
-| Standby current from VDD, EN low (own row) | reported | 2.66 mA | 2.23 mA | 3.15 mA | reported |
-| EN_HV above VDD over the run (own row) | -50 to 20 mV | 12.1 mV | 9.8 mV | 10.1 mV | met |
-| Start-up to 90%, lowest code | at most 200 ns | 28.6 ns | 36.3 ns | 24.6 ns | met |
-| Start-up to 90%, highest code | at most 200 ns | 17.7 ns | 20.4 ns | 15.7 ns | met |
-| Weakest code's amplitude | at least 0.2 V | 0.798 V | 0.546 V | 0.927 V | met |
-| Reference after a 1 us VDD ramp | at most 5 us | 0.218 us | 0.215 us | 0.216 us | met |
-| Reference from zero current (own row) | at most 5 us | 0.447 us | 0.575 us | 0.399 us | met |
-| Vcnt2 within 2 mV after the ramp (own row) | at most 40 us | 25.6 us | 29.1 us | 22.3 us | met |
-| Code write to Vcnt2 within a quarter step (own row) | at most 4 us | 2.02 us | 2.30 us | 1.75 us | met |
+| Frequency, mid code | 2.318 to 2.562 GHz at tt, 2.196 to 2.684 GHz | 2.4698 GHz | 2.3844 GHz | 2.5468 GHz | met |
+| Swing at the divider input, mid code | at least 0.3 V | 0.824 V | 0.647 V | 0.879 V | met |
+| Power at 3.3 V, mid code | at most 65 mW | 41.4 mW |  |  | met |
+| Standby current from VDD, EN low (own row) | reported | 1.68 mA | 1.31 mA | 2.13 mA | reported |
+| EN_HV above VDD over the run (own row) | -50 to 20 mV | 12.0 mV | 10.2 mV | 10.0 mV | met |
+| Start-up to 90%, lowest code | at most 200 ns | 27.7 ns | 33.8 ns | 24.8 ns | met |
+| Start-up to 90%, highest code | at most 200 ns | 19.3 ns | 22.4 ns | 18.6 ns | met |
+| Start-up to 90%, lowest code, Vcnt1 = VDD - 1.7 V (own row) | at most 200 ns | 34.9 ns | 56.3 ns | 29.2 ns | met |
+| Lowest code's amplitude at 150 ns, Vcnt1 = VDD - 1.7 V (own row) | at least 0.2 V | 0.644 V | 0.377 V | 0.805 V | met |
+| Weakest code's amplitude | at least 0.2 V | 0.830 V | 0.592 V | 0.923 V | met |
+| Reference after a 1 us VDD ramp | at most 5 us | 0.218 us | 0.214 us | 0.216 us | met |
+| Reference from zero current (own row) | at most 5 us | 0.445 us | 0.571 us | 0.399 us | met |
+| Vcnt2 within 2 mV after the ramp (own row) | at most 40 us | 27.1 us | 31.2 us | 23.5 us | met |
+| Code write to Vcnt2 within a quarter step (own row) | at most 4 us | 2.31 us | 2.66 us | 1.99 us | met |
 | Detector reading at 110 ns against 1 us (own rows) | at most 0.5% | 0.005% | 0.011%, and 0.001% at 3.3 V, 27 C | 0.006%, and 0.005% at 3.3 V, 27 C | met |
-| Trimmed code | | 6 | 10 | 2 | |
-| Amplitude error after trim | at most 10% | 0.10% | 6.11% | 1.58% | met |
-| Amplitude error after trim, 10 mismatch samples | at most 10% | 0.03 to 2.75% | | | met |
+| Trimmed code |  | 5 | 11 | 2 |  |
+| Amplitude error after trim | at most 10% | 0.94% | 3.80% | 2.21% | met |
+| Amplitude error after trim, 10 mismatch samples | at most 10% | 0.04 to 1.50% (10 samples) | | | met |
 | Target within the code range (own rows) | 0 | 0, and 0 in every sample | 0 | 0 | met |
-| Amplitude at mid code before trim | reported | 1.076 V | 0.885 V | 1.177 V | 1.049 to 1.112 V over 10 samples at tt |
-| Current-limited regime | at least 0.5 | 0.954 | 1.007 | 0.870 | met |
-| Junction margin, trimmed | at least 0 V | 0.334 V | 0.024 V | 0.670 V | met |
-| HD3, trimmed, worst over Vcnt1 | at most -30 dBc | -49.1 dBc | -48.6 dBc | -45.1 dBc | met |
-| Tuning range from Vcnt1 | at least 6% | 7.62% | 9.72% | 6.20% | met |
-| f at VDD - 1.7 V / VDD - 0.3 V | | 2.3643 / 2.5514 GHz | 2.2479 / 2.4776 GHz | 2.4661 / 2.6238 GHz | |
-| Band offset | reported | | -79.0 MHz | 103.2 MHz | |
-| Phase noise at 1 MHz, Leeson estimate, worst over Vcnt1 | at most -115 dBc/Hz | -124.52 dBc/Hz | -124.45 dBc/Hz | -123.78 dBc/Hz | met |
-| Phase noise at typical (stretch) | at most -120 dBc/Hz | -124.52 dBc/Hz | | | met |
-| Model agreement (model against transistors) | at most 1% | 0.78% | | | met |
-| Model amplitude at mid code (own row, model) | 0.9 to 1.1 V | 1.030 V | | | met |
-| Model tuning range at mid code (model, reported) | | 7.24% | 9.27% | 6.08% | reported |
+| Amplitude at mid code before trim | reported | 1.072 V | 0.913 V | 1.136 V | 1.033 to 1.111 V over 10 samples at tt |
+| Current-limited regime | at least 0.5 | 0.949 | 1.018 | 0.858 | met |
+| Junction margin, trimmed | at least 0 V | 0.340 V | 0.014 V | 0.674 V | met |
+| HD3, trimmed, worst over Vcnt1 | at most -30 dBc | -49.4 dBc | -48.3 dBc | -45.3 dBc | met |
+| Tuning range from Vcnt1 | at least 6% | 7.62% | 9.70% | 6.20% | met |
+| f at VDD - 1.7 V / VDD - 0.3 V | | 2.3644 / 2.5518 GHz | 2.2480 / 2.4771 GHz | 2.4664 / 2.6242 GHz | |
+| Band offset | reported | | -79.2 MHz | 103.5 MHz | |
+| Phase noise at 1 MHz, Leeson estimate, worst over Vcnt1 | at most -115 dBc/Hz | -124.41 dBc/Hz | -124.68 dBc/Hz | -123.72 dBc/Hz | met |
+| Phase noise at typical (stretch) | at most -120 dBc/Hz | -124.41 dBc/Hz |  |  | met |
+| Model agreement (model against transistors) | at most 1% | 0.77% |  |  | met |
+| Model amplitude at mid code (own row, model) | 0.9 to 1.1 V | 1.027 V |  |  | met |
+| Model tuning range at mid code (model, reported) | | 7.24% | 9.24% | 6.06% | reported |
 | Extracted tank wiring (reported) | | 514 fF on TP (68 fF extracted in the pair and follower, 446 fF of estimated loads from the bank's and the route's extractions), 10 fF more than on TN | | | reported |
 
-Band coverage is judged at typical process and the tester's code (6) over supply and temperature, as given
+Band coverage is judged at typical process and the tester's code (5) over supply and temperature, as given
 in the following table. band_low is out of reach once the amplitude is held for amp_trim (three attempts
 in doc/attempts/band_low_1.rst to band_low_3.rst, design review Y1), and stays printed as unmet.
 
 | VDD, temp | f at VDD - 1.7 V (at most 2.400 GHz) | f at VDD - 0.3 V (at least 2.4835 GHz) | Junction margin (own row, at least 0 V) |
 |---|---|---|---|
-| 3.0 V, -40 C | 2.3305 GHz | 2.5398 GHz | 0.080 V |
-| 3.0 V, 85 C | 2.2575 GHz | 2.5006 GHz | 0.048 V |
-| 3.6 V, -40 C | 2.4448 GHz, missed | 2.5981 GHz | 0.675 V |
-| 3.6 V, 85 C | 2.3934 GHz | 2.5628 GHz | 0.608 V |
+| 3.0 V, -40 C | 2.3304 GHz | 2.5402 GHz | 0.086 V |
+| 3.0 V, 85 C | 2.2571 GHz | 2.5001 GHz | 0.040 V |
+| 3.6 V, -40 C | 2.4447 GHz, missed | 2.5985 GHz | 0.682 V |
+| 3.6 V, 85 C | 2.3936 GHz | 2.5631 GHz | 0.614 V |
 
 The phase-noise estimate takes its three inputs from the same run. At tt and the lowest Vcnt1 the
-amplitude is 0.825 V, the loaded tank has Rp = 191.5 ohm and QL = 6.28, and the device noise factor from
-.noise at the switching bias is 2.14. The Vcnt2 noise term, with 1.68 nV/rtHz at CT, adds -134.7 dBc/Hz,
-for a sum of -124.1 dBc/Hz. The amplitude at the trimmed code is 17.6% lower at the lowest Vcnt1 and 10.2%
-higher at the highest, at tt.
+amplitude is 0.814 V, the loaded tank has Rp = 191.6 ohm and QL = 6.29, and the device noise factor from
+.noise at the switching bias is 2.13. The Vcnt2 noise term, with 1.76 nV/rtHz at CT (1.37 and 2.25 nV/rtHz
+at ss_cold and ff_hot, against the 4 nV/rtHz budget), adds -134.2 dBc/Hz, for a sum of -124.0 dBc/Hz. The
+amplitude at the trimmed code is 17.9% lower at the lowest Vcnt1 and 10.5% higher at the highest, at tt.
 
 The two planted circuit faults were caught in the same run: a follower drawn at the pair's beta fails the
 model's amplitude row, and a DAC filter enlarged to 675 pF fails the code-settle row (signoff/kustun.toml,
 tests/faults).
 
-The drawn blocks' own configurations gave the results in the following table.
+The other configurations gave the results in the following table.
 
-| Configuration | DRC | LVS | Own row | Verdict |
+| Configuration | DRC | LVS | Own rows | Verdict |
 |---|---|---|---|---|
 | kustun_pair | no violation | match | negative conductance at 5 mA: 7.31 / 8.01 / 6.64 mS against 6.6 mS at every corner, 6.83 mS at tt and 7.69 mS at ss_cold | SIGNOFF PASS |
 | kustun_follower | no violation | match | CT resistance at 3 and 9 mA within 30 to 100 ohm (44.4 to 63.1 ohm) | SIGNOFF PASS |
 | kustun_varactor | no violation | match | capacitance ratio 1.150 at ff_hot against 1.153 on the faulty extraction (tool item), planted layout fault caught by LVS | SIGNOFF OPEN |
 | kustun_core | no violation | match | TP/TN route imbalance 1.65% within 2% | SIGNOFF PASS |
-| kustun_crossings | | | start-up at the two hot, low-supply crossings (code 0 in 74.7 and 45.2 ns), EN_HV 10.19 mV above VDD at ss, 3.6 V, -40 C | SIGNOFF PASS |
+| kustun_crossings | | | at slow MOS, 3.0 V, 85 C (ss_3v0_hot) and typical MOS with worst-case passives there (tw_3v0_hot): code 0 starts in 64.0 and 39.3 ns and code 15 in 26.4 and 21.9 ns at Vcnt1 = VDD - 1.0 V; code 0 at VDD - 1.7 V does not start at ss_3v0_hot (0 V at 150 ns, out of reach, pending) and starts in 102.1 ns with 0.349 V at tw_3v0_hot; the tester's code 11 gives 6.91% low at ss_3v0_hot; EN_HV 10.44 mV above VDD at ss, 3.6 V, -40 C | SIGNOFF OPEN |
+| kustun_schematic | | | on schematic transistors at ss_3v0_hot: the tester's code 12 gives 7.87% low; code 0 at VDD - 1.7 V does not start (0 V at 150 ns, out of reach, pending); before trim the mid code gives 0.995 to 1.073 V over 10 mismatch samples at tt (reported) | SIGNOFF OPEN |
 
-The whole CI run took 1039 s of wall time and 5928 s of CPU (5876 s user and 52 s system, every child
-process included, as .ci/run prints it), against 30 minutes and 10,000 core-seconds. The configurations run
-one after another, each with `signoff run -j 8`, and every command bench runs its own simulations one at a
-time inside signoff, so no more simulations ran at once than the 8 cores. The main configuration took
-804 s. The wall and CPU time of each bench and check in that run are given in the following table
-(`make pending`: wall times from each run's files, CPU from benches/cpu_monitor.py, which sampled every
-process working in a sign-off folder, 5821 s in all). The CPU of extraction, DRC, LVS and the main run's
-planted faults is listed under the check named.
+The crossing survey (`make sweep-crossings`, doc/notes/crossings.rst, section 5) gives the trimmed
+amplitude of a nominal part within 10% at every crossing of typical, slow and fast MOS with their paired
+passives, at worst 6.91% low extracted and 7.87% low on schematic transistors at slow MOS, 3.0 V and 85 C.
+
+The whole CI run took 1432 s of wall time and 7657 s of CPU (7584 s user and 73 s system,
+every child process included, as .ci/run prints it), against 30 minutes and 10,000 core-seconds. That is over
+this project's own bound of 7,000 core-seconds, which keeps room for a machine 40% slower: the machine ran
+about 33% slower than the one of the run of 2026-12-25, as the unchanged model bench shows (209 s here
+against 157 s there), and the rows added with the DAC's rework take about 900 s (doc/notes/bench_failures.rst,
+section 4). The configurations run one after another, each with `signoff run -j 8`, and every command bench
+runs its own simulations one at a time inside signoff, so no more simulations ran at once than the 8
+cores. The main configuration took 908 s. The wall and CPU time of each bench and check in that run
+are given in the following table (`make pending`: wall times from each run's files, CPU from
+benches/cpu_monitor.py, which sampled every process working in a sign-off folder, 7528 s in all). The
+CPU of extraction, DRC, LVS and the planted faults is listed under the check named.
 
 | Configuration | Bench or check | Runs | Longest run (s) | Sum of runs (s) | CPU (s) |
 |---|---|---|---|---|---|
-| kustun | cells (extracted netlists) | | | | 0 |
-| kustun | code_step | 3 | 38 | 80 | 79 |
-| kustun | codes | 3 | 315 | 933 | 922 |
-| kustun | detector | 5 | 28 | 135 | 133 |
-| kustun | faults (2 planted faults) | | | | 99 |
-| kustun | function | 3 | 78 | 229 | 228 |
-| kustun | model | 1 | 159 | 159 | 157 |
-| kustun | model_tank | 3 | 13 | 34 | 30 |
+| kustun | cells (extracted netlists) |  |  |  | 1 |
+| kustun | code_step | 3 | 48 | 124 | 123 |
+| kustun | codes | 3 | 413 | 1192 | 1175 |
+| kustun | detector | 5 | 37 | 177 | 174 |
+| kustun | faults (2 planted faults) |  |  |  | 127 |
+| kustun | function | 3 | 61 | 175 | 172 |
+| kustun | model | 1 | 213 | 213 | 209 |
+| kustun | model_tank | 3 | 16 | 43 | 39 |
 | kustun | parasitics | 1 | 0 | 0 | 0 |
-| kustun | reference | 3 | 75 | 221 | 219 |
-| kustun | startup | 3 | 129 | 383 | 380 |
-| kustun | trim | 17 | 278 | 3135 | 3111 |
-| kustun_core | core_route | 3 | 0 | 0 | 0 |
-| kustun_core | extraction, DRC, LVS | | | | 54 |
-| kustun_crossings | cells (extracted netlists) | | | | 1 |
-| kustun_crossings | function | 1 | 74 | 74 | 74 |
-| kustun_crossings | startup | 2 | 120 | 232 | 232 |
+| kustun | reference | 3 | 103 | 296 | 292 |
+| kustun | startup | 3 | 179 | 515 | 509 |
+| kustun | trim | 17 | 370 | 3553 | 3514 |
+| kustun_core | cells (extracted netlists) |  |  |  | 24 |
+| kustun_core | core_route | 3 | 1 | 2 | 0 |
+| kustun_core | extraction, DRC, LVS |  |  |  | 36 |
+| kustun_crossings | cells (extracted netlists) |  |  |  | 1 |
+| kustun_crossings | function | 1 | 52 | 52 | 51 |
+| kustun_crossings | startup | 2 | 157 | 306 | 303 |
+| kustun_crossings | trim | 1 | 196 | 196 | 194 |
+| kustun_follower | cells (extracted netlists) |  |  |  | 0 |
+| kustun_follower | extraction, DRC, LVS |  |  |  | 14 |
 | kustun_follower | follower_ct | 6 | 1 | 3 | 2 |
-| kustun_follower | extraction, DRC, LVS | | | | 13 |
+| kustun_pair | cells (extracted netlists) |  |  |  | 0 |
+| kustun_pair | extraction, DRC, LVS |  |  |  | 14 |
 | kustun_pair | pair_conductance | 3 | 0 | 1 | 1 |
-| kustun_pair | extraction, DRC, LVS | | | | 13 |
-| kustun_varactor | varactor_cv | 3 | 0 | 1 | 0 |
-| kustun_varactor | extraction, DRC, LVS, planted fault | | | | 61 |
+| kustun_schematic | startup | 1 | 37 | 37 | 37 |
+| kustun_schematic | trim | 1 | 180 | 180 | 179 |
+| kustun_schematic | untrimmed | 10 | 27 | 240 | 236 |
+| kustun_varactor | cells (extracted netlists) |  |  |  | 25 |
+| kustun_varactor | extraction, DRC, LVS |  |  |  | 37 |
+| kustun_varactor | planted layout fault |  |  |  | 25 |
+| kustun_varactor | varactor_cv | 3 | 1 | 3 | 0 |
 
-The longest runs are a corner of the codes bench (315 s of its 60-minute time-out) and a start-up deck
-(129 s of 30 minutes), each well inside a third of its time-out.
+The longest runs are a corner of the codes bench (413 s of its 60-minute time-out) and a trim run (370 s of
+60 minutes), each well inside a third of its time-out.
 
 ## 3 Use
 
