@@ -14,13 +14,10 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import vco_deck  # noqa: E402
+from vco_deck import MID_CODE, TESTER  # noqa: E402
 from kustun import leeson, spice, tester, waveform  # noqa: E402
 from kustun.tester import SETTINGS, TARGET_AMPLITUDE, TARGET_READING  # noqa: E402
 from kustun.errors import MeasurementError, SimulationError  # noqa: E402
-
-# ---- tester settings
-TESTER = vco_deck.Condition(3.3, 1.2, 27.0)
-MID_CODE = 8
 
 # ---- confirmation points, below the supply
 VCNT1_OFFSETS = (1.7, 1.0, 0.3)
@@ -53,12 +50,16 @@ SHARED = folder.parent / "shared_reads"
 OWN_LINES = re.compile(r"^(\*.*|\.temp .*|\.param vddd?=.*)$")
 
 
+HEADER_LINES = Path(os.environ["SIGNOFF_HEADER"]).read_text().splitlines()
+READ_BASE = hashlib.sha256()
+READ_BASE.update(Path(os.environ["SIGNOFF_NETLIST"]).read_bytes())
+READ_BASE.update("\n".join(line for line in HEADER_LINES if not OWN_LINES.match(line)).encode())
+READ_BASE.update(f"{TESTER} {vco_deck.READ_STOP} {vco_deck.AMPLITUDE_STEP}".encode())
+
+
 def read_key(code):
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text().splitlines()
-    digest = hashlib.sha256()
-    digest.update(Path(os.environ["SIGNOFF_NETLIST"]).read_bytes())
-    digest.update("\n".join(line for line in header if not OWN_LINES.match(line)).encode())
-    digest.update(f"{code} {TESTER} {vco_deck.READ_STOP} {vco_deck.AMPLITUDE_STEP}".encode())
+    digest = READ_BASE.copy()
+    digest.update(f" {code}".encode())
     return digest.hexdigest()[:24]
 
 

@@ -8,10 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import vco_deck  # noqa: E402
-
-# ---- tester settings, as in trim.py
-TESTER = vco_deck.Condition(3.3, 1.2, 27.0)
-MID_CODE = 8
+from vco_deck import MID_CODE, TESTER  # noqa: E402
 
 # The mid code's settled tank at 3.3 V and 27 C on the corner's process,
 # whatever the corner's supply and temperature, judged over 30 to 60 ns as

@@ -67,6 +67,12 @@ class Condition:
     temp: float
 
 
+# The tester's supply and temperature, where it reads every part, and the
+# mid code, whose amplitude before trim the benches report.
+TESTER = Condition(3.3, 1.2, 27.0)
+MID_CODE = 8
+
+
 @dataclass(frozen=True)
 class Run:
     """Figures of one whole-VCO transient from enable."""

@@ -25,11 +25,12 @@ from corners import setup_process  # noqa: E402
 from kustun import measure, tester, waveform  # noqa: E402
 from kustun.errors import MeasurementError  # noqa: E402
 
-TESTER = vco_deck.Condition(3.3, 1.2, 27.0)
+TESTER = vco_deck.TESTER
 VDDD = {3.0: 1.08, 3.3: 1.2, 3.6: 1.32}
 PASSIVES = {"tt": "typ", "ss": "wcs", "ff": "bcs"}
 
-# ---- start-up run, as benches/startup.sp
+# ---- start-up run, as benches/startup.sp but at 8 ps, the step of the
+# survey's recorded run (the bench takes 12 ps)
 START_STOP = 151e-9
 START_STEP = 8e-12
 START_KICK = 1e-3
