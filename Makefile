@@ -57,12 +57,13 @@ test: build
 # command benches run their own simulations one at a time, so that no more
 # simulations run at once than there are cores: signoff counts a command
 # bench as one job. benches/cpu_monitor.py samples the CPU time of every
-# process that works for the sign-off.
+# process that works for the sign-off. The trim bench's shared tester reads
+# (build/shared_reads) start empty in each sign-off.
 BLOCKS := $(filter-out signoff/kustun.toml,$(CONFIGS))
 JOBS   ?= $(shell nproc)
 
 signoff: build layout model generated
-	@mkdir -p build/logs; status=0; \
+	@mkdir -p build/logs; rm -rf build/shared_reads; status=0; \
 	python3 benches/cpu_monitor.py build/logs/cpu.csv $(CURDIR)/build/signoff /var/tmp/signoff- /tmp/signoff- & \
 	monitor=$$!; \
 	for config in signoff/kustun.toml $(BLOCKS); do \

@@ -39,21 +39,28 @@ reads = {}
 # result is returned.
 #
 # The band and junction_supply runs trim at the tester's 3.3 V and 27 C on
-# typical process, as the tt run does, with the same netlist and a header
-# that differs only in the supply and temperature that every read sets
-# again. Their reads are therefore shared: a read is keyed by the netlist,
-# the header without those lines, the code and the read's own settings, and
-# the first run to need it simulates it under a lock while the others wait
-# and take its result. A run whose header differs in anything else
-# (process, passives, mismatch seed) has its own key.
-SHARED = folder.parent / "shared_reads"
-OWN_LINES = re.compile(r"^(\*.*|\.temp .*|\.param vddd?=.*)$")
+# typical process, as the tt run does, and the crossing configuration's slow
+# and fast corners read as ss_cold and ff_hot do, with the same netlist and
+# a header that differs only in lines that every read sets again or that
+# only this script reads. Their reads are therefore shared over every
+# configuration of one sign-off: a read is keyed by the netlist, the header
+# without those lines, the deck's own sources, the code and the read's
+# settings, and the first run to need it simulates it under a lock while
+# the others wait and take its result. A run whose header differs in
+# anything else (process, passives, mismatch seed) has its own key.
+# make signoff clears the store before the first configuration.
+SHARED = vco_deck.ROOT / "build" / "shared_reads"
+OWN_LINES = re.compile(r"^(\*.*|\.temp .*|\.param (vddd?|span|leeson) *=.*)$")
+DECK_SOURCES = sorted([*vco_deck.ROOT.glob("spice/*.sp"), *vco_deck.ROOT.glob("kustun/*.py"),
+                       vco_deck.ROOT / "benches" / "vco_deck.py", vco_deck.ROOT / "benches" / "divider_load.sp"])
 
 
 HEADER_LINES = Path(os.environ["SIGNOFF_HEADER"]).read_text().splitlines()
 READ_BASE = hashlib.sha256()
 READ_BASE.update(Path(os.environ["SIGNOFF_NETLIST"]).read_bytes())
 READ_BASE.update("\n".join(line for line in HEADER_LINES if not OWN_LINES.match(line)).encode())
+for source in DECK_SOURCES:
+    READ_BASE.update(source.read_bytes())
 READ_BASE.update(f"{TESTER} {vco_deck.READ_STOP} {vco_deck.AMPLITUDE_STEP}".encode())
 
 
@@ -64,7 +71,7 @@ def read_key(code):
 
 
 def shared_read(code):
-    SHARED.mkdir(exist_ok=True)
+    SHARED.mkdir(parents=True, exist_ok=True)
     key = read_key(code)
     with open(SHARED / f"{key}.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
@@ -187,8 +194,8 @@ print(f"band_offset_mhz = {(centre - BAND_CENTRE) / 1e6:.2f}")
 
 # The band and junction_supply rows run typical process at other supplies
 # and temperatures, and judge only the figures above, so those runs skip
-# the Leeson estimate.
-if os.environ.get("SIGNOFF_PROCESS") == "tt" and corner != TESTER:
+# the Leeson estimate, as does a corner whose params set leeson = 0.
+if (os.environ.get("SIGNOFF_PROCESS") == "tt" and corner != TESTER) or os.environ.get("SIGNOFF_LEESON") == "0":
     sys.exit(0)
 
 

@@ -50,8 +50,8 @@ VDD        supply     3.0 to 3.6 V, core, DAC, detector and buffer
 VDDD       supply     1.08 to 1.32 V, input side of the level shifters
 VSS        supply     ground
 VCNT1      input      tuning voltage, VDD - 1.7 V to VDD - 0.3 V, junction wells of the bank
-TRIM0..3   input      trim code at VDDD logic levels, TRIM3 the most significant bit
-EN         input      enable at VDDD logic levels, high to run
+TRIM0..3   input      trim code, rail to rail from the VDDD supply itself, TRIM3 the MSB
+EN         input      enable, rail to rail from the VDDD supply itself, high to run
 OUTP/OUTN  output     buffered tank voltage into the divider's input pair
 DET        output     test pin, tank peak detector
 REP        output     test pin, replica of the detector on the centre tap
@@ -72,6 +72,7 @@ VDDD                       1.08 to 1.32 V
 Junction temperature       -40 to 85 C
 Vcnt1                      VDD - 1.7 V to VDD - 0.3 V, from 1 kohm or less
 Trim code                  0 to 15, set with EN low, held while EN is high
+TRIM0..3 and EN            rail to rail (VSS to VDDD), from the VDDD supply itself
 Coil                       2 nH differential, centre-tapped, Q = 10 at 2.44 GHz
 OUTP, OUTN load            a CML divider input pair (10/0.45 um devices, 0.5 mA tail)
 DET, REP load              2 pF and 1 Mohm each (tester)
@@ -84,7 +85,9 @@ The corners of the specification are tt (3.3 V, 27 C), ss_cold (slow MOS, worst-
 =================
 
 The specification's rows are given in the following table, on transistors at Vcnt1 = VDD - 1.0 V and the
-trimmed code unless stated. The trimmed code is 5 at tt, 11 at ss_cold and 2 at ff_hot.
+trimmed code unless stated. The trimmed code is 5 at tt, 11 at ss_cold and 2 at ff_hot. These codes and
+amplitudes are for the pair and the follower as extracted. The schematic netlists, one device a finger,
+give a lower amplitude at a fixed code and trim to higher codes (section 6).
 
 .. csv-table::
    :header: "Row", "Limit", "tt", "ss_cold", "ff_hot", "Source"
@@ -171,6 +174,12 @@ its 1,392 tuning points and 30 phase-noise points ran with no failed point.
 
 The model reads 0.5 to 0.8% below the transistors at tt (section 10), so its band edges are that much low.
 
+The corners pair fast MOS with heat. With fast MOS at 3.6 V and colder, the tank's common mode is lower
+while Vcnt1 follows the supply, so the junctions move less over the span: at code 2 the transistors'
+range is 5.50% at -40 C and 5.84% at 27 C, below the specification's 6%, and 6.10% at typical MOS,
+3.6 V and -40 C (hand-run decks, doc/notes/crossings.rst section 6). The miss is out of reach with this
+bank (section 12).
+
 The junctions see Vcnt1 - VCM, so the noise of Vcnt2 at CT frequency-modulates the carrier through
 df/dVCM. The trim bench prints this term beside the Leeson estimate.
 
@@ -216,7 +225,11 @@ the one below), so this needs a fault in the string or the switch tree, and the 
 fault.
 
 After trim, the amplitude at VDD - 1.0 V is within 0.94, 3.80 and 2.21% of 1.0 V at the three corners and
-within 0.04 to 1.50% over 10 mismatch samples at tt. On slow MOS the two codes nearest the target read 2.4%
+within 0.04 to 1.50% over 10 mismatch samples at tt, with the pair and the follower extracted. The
+schematic netlists of the pair and the follower give a lower amplitude at a fixed code, so a part
+simulated on them trims to higher codes: 7, 12 and 4 at typical, slow and fast MOS against 5, 11 and 2
+extracted (make sweep-crossings, doc/notes/crossings.rst section 5), and 12 against 11 at slow MOS in the
+kustun_schematic configuration's run. On slow MOS the two codes nearest the target read 2.4%
 below and 2.2% above it at 3.3 V and 27 C, and the rest of the 3.80% at ss_cold is the drift to 3.0 V and
 -40 C. At a fixed code the amplitude moves across the
 Vcnt1 span, because the coil's parallel resistance grows as f squared and the bank's loss falls as Vcnt1
@@ -347,7 +360,8 @@ The items that are not met or not built are listed in signoff/pending, each with
   parts' target (three attempts, doc/attempts/start_vmin_1.rst to start_vmin_3.rst),
 - the junction margin at slow MOS and 3.0 V at the lowest Vcnt1, -22.0 mV at 85 C and -25.3 mV at 27 C,
   which conflicts with the trimmed amplitude at 85 C (doc/notes/crossing_trim.rst),
-- the tuning range at fast MOS, 3.6 V and -40 C, 5.50% against 6% (measured before the DAC's rework),
+- the tuning range at fast MOS, 3.6 V and -40 C, out of reach: 5.50% against 6%, and 5.84% at 27 C (three
+  attempts, doc/attempts/crossing_tuning_1.rst to crossing_tuning_3.rst),
 - the device ratings of section 9 outside the level shifters,
 - the switched-capacitor coarse band bank, the power-down pin, and the layout of every block outside the
   core and of the assembled macro.

@@ -719,3 +719,14 @@ runs that cover them; C1 is the fault that led to the rework.
      - stale documents
      - Rewritten with the reworked currents. Fixed.
      - reading of both files
+   * - C2
+     - Fast MOS, 3.6 V, -40 C: tuning 5.50% at the tester's code.
+     - fails tuning at a crossing
+     - None: more junction moves the band or costs Q; three attempts, 5.82% at best. Pending.
+     - crossing_tuning row
+   * - C3
+     - The datasheet gave trimmed codes and mismatch figures without their view, and TRIM0..3 and EN without
+       their drive.
+     - stale documents
+     - Named as extracted, schematic codes given; pins driven rail to rail from VDDD. Fixed.
+     - reading of both files

@@ -187,3 +187,30 @@ transistors it also stays at 0.107 V at 3.0 V and 27 C, and at 3.6 V and 85 C it
 Both stand in signoff/pending: the lowest code's start is out of reach after three attempts
 (doc/attempts/start_vmin_1.rst to start_vmin_3.rst), and the junction at 85 C conflicts with the trimmed
 amplitude (crossing-trim note, section 4).
+
+6 Tuning range at the crossings
+===============================
+
+The tuning range from Vcnt1 at the tester's code was run at fast MOS over the supply and temperature
+crossings, and at typical MOS at 3.6 V, where the junctions see their largest reverse bias. The runs were
+hand-run whole-VCO decks started at 14:02 UTC on 2026-12-26 on the sign-off's netlist (pair and follower
+extracted, the bank schematic with its drawn wiring as loads), at Vcnt1 = VDD - 1.7 and VDD - 0.3 V, with
+4 ps steps and the last 30 ns of 61 ns, as the trim bench runs them. The results are given in the
+following table.
+
+===  ====  =====  =====  ================  ================  ======
+MOS  Code  VDD    Temp   f at VDD - 1.7 V  f at VDD - 0.3 V  Range
+===  ====  =====  =====  ================  ================  ======
+ff   2     3.0 V  -40 C  2.4110 GHz        2.6017 GHz        7.61%
+ff   2     3.3 V  -40 C  2.4690 GHz        2.6316 GHz        6.38%
+ff   2     3.3 V  27 C   2.4401 GHz        2.6132 GHz        6.85%
+ff   2     3.6 V  -40 C  2.5166 GHz        2.6588 GHz        5.50%
+ff   2     3.6 V  27 C   2.4915 GHz        2.6413 GHz        5.84%
+ff   2     3.6 V  85 C   2.4664 GHz        2.6241 GHz        6.20%
+tt   5     3.6 V  -40 C  2.4447 GHz        2.5984 GHz        6.10%
+tt   5     3.6 V  27 C   2.4195 GHz        2.5806 GHz        6.44%
+===  ====  =====  =====  ================  ================  ======
+
+Fast MOS at 3.6 V misses the specification's 6% at -40 and 27 C. The row crossing_tuning in
+signoff/kustun_crossings.toml judges the coldest of them with the trim bench (ff_3v6_cold), and stands in
+signoff/pending as out of reach after three attempts (doc/notes/crossing_tuning.rst).

@@ -81,8 +81,11 @@ main configuration is from the whole VCO with the pair and the follower extracte
 the DAC, detector, buffer and varactor bank schematic, the bank with its drawn wiring as estimated loads
 (section 1.1), except the rows marked as the model's. signoff prints such a figure as "on the schematic",
 since part of the circuit is. The main run ended `SIGNOFF OPEN`, so every row that failed stands in
-signoff/pending. The specification's rows are given in the following table, at mid Vcnt1 (VDD - 1.0 V)
-unless stated. The datasheet gives the same figures with the rest of the run.
+signoff/pending. The trimmed codes and the amplitudes at a fixed code are those of the extracted pair and
+follower. Their schematic netlists, one device a finger, give a lower amplitude at a fixed code and trim to
+higher codes (7, 12 and 4 at typical, slow and fast MOS against 5, 11 and 2 extracted, in the crossing
+survey of doc/notes/crossings.rst, section 5). The specification's rows are given in the following table,
+at mid Vcnt1 (VDD - 1.0 V) unless stated. The datasheet gives the same figures with the rest of the run.
 
 | Row | Limit | tt (3.3 V, 27 C) | ss_cold (3.0 V, -40 C) | ff_hot (3.6 V, 85 C) | Status |
 |---|---|---|---|---|---|
