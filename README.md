@@ -75,8 +75,8 @@ doc/notes/tank_straps.rst and the design review (W8).
 
 ## 2 Results
 
-The figures below come from the CI run on a clean clone started at 12:07 UTC on 2026-12-26, on commit
-6512861 (`.ci/run`, which ran `make check`, with an empty HOME on this 8-core machine). Every figure of the
+The figures below come from the CI run on a clean clone started at 14:14 UTC on 2026-12-26, on commit
+8228542 (`.ci/run`, which ran `make check`, with an empty HOME on this 8-core machine). Every figure of the
 main configuration is from the whole VCO with the pair and the follower extracted (capacitance only) and
 the DAC, detector, buffer and varactor bank schematic, the bank with its drawn wiring as estimated loads
 (section 1.1), except the rows marked as the model's. signoff prints such a figure as "on the schematic",
@@ -151,61 +151,67 @@ The other configurations gave the results in the following table.
 | kustun_follower | no violation | match | CT resistance at 3 and 9 mA within 30 to 100 ohm (44.4 to 63.1 ohm) | SIGNOFF PASS |
 | kustun_varactor | no violation | match | capacitance ratio 1.150 at ff_hot against 1.153 on the faulty extraction (tool item), planted layout fault caught by LVS | SIGNOFF OPEN |
 | kustun_core | no violation | match | TP/TN route imbalance 1.65% within 2% | SIGNOFF PASS |
-| kustun_crossings | | | at slow MOS, 3.0 V, 85 C (ss_3v0_hot) and typical MOS with worst-case passives there (tw_3v0_hot): code 0 starts in 64.0 and 39.3 ns and code 15 in 26.4 and 21.9 ns at Vcnt1 = VDD - 1.0 V; code 0 at VDD - 1.7 V does not start at ss_3v0_hot (0 V at 150 ns, out of reach, pending) and starts in 102.1 ns with 0.349 V at tw_3v0_hot; the tester's code 11 gives 6.91% low at ss_3v0_hot; EN_HV 10.44 mV above VDD at ss, 3.6 V, -40 C | SIGNOFF OPEN |
+| kustun_crossings | | | at slow MOS, 3.0 V, 85 C (ss_3v0_hot) and typical MOS with worst-case passives there (tw_3v0_hot): code 0 starts in 64.0 and 39.3 ns and code 15 in 26.4 and 21.9 ns at Vcnt1 = VDD - 1.0 V; code 0 at VDD - 1.7 V does not start at ss_3v0_hot (0 V at 150 ns, out of reach, pending) and starts in 102.1 ns with 0.349 V at tw_3v0_hot; the tester's code 11 gives 6.91% low at ss_3v0_hot; EN_HV 10.44 mV above VDD at ss, 3.6 V, -40 C; at fast MOS, 3.6 V, -40 C (ff_3v6_cold) the tuning range at the tester's code 2 is 5.495% against 6% (out of reach, pending) | SIGNOFF OPEN |
 | kustun_schematic | | | on schematic transistors at ss_3v0_hot: the tester's code 12 gives 7.87% low; code 0 at VDD - 1.7 V does not start (0 V at 150 ns, out of reach, pending); before trim the mid code gives 0.995 to 1.073 V over 10 mismatch samples at tt (reported) | SIGNOFF OPEN |
 
 The crossing survey (`make sweep-crossings`, doc/notes/crossings.rst, section 5) gives the trimmed
 amplitude of a nominal part within 10% at every crossing of typical, slow and fast MOS with their paired
 passives, at worst 6.91% low extracted and 7.87% low on schematic transistors at slow MOS, 3.0 V and 85 C.
+The tuning range from Vcnt1 misses the specification's 6% at fast MOS and 3.6 V: 5.50% at -40 C and
+5.84% at 27 C at the tester's code (doc/notes/crossings.rst, section 6). It is out of reach with this
+bank after three attempts (doc/attempts/crossing_tuning_1.rst to crossing_tuning_3.rst) and stands in
+signoff/pending.
 
-The whole CI run took 1432 s of wall time and 7657 s of CPU (7584 s user and 73 s system,
+The whole CI run took 1468 s of wall time and 8077 s of CPU (7999 s user and 78 s system,
 every child process included, as .ci/run prints it), against 30 minutes and 10,000 core-seconds. That is over
-this project's own bound of 7,000 core-seconds, which keeps room for a machine 40% slower: the machine ran
-about 33% slower than the one of the run of 2026-12-25, as the unchanged model bench shows (209 s here
-against 157 s there), and the rows added with the DAC's rework take about 900 s (doc/notes/bench_failures.rst,
-section 4). The configurations run one after another, each with `signoff run -j 8`, and every command bench
-runs its own simulations one at a time inside signoff, so no more simulations ran at once than the 8
-cores. The main configuration took 908 s. The wall and CPU time of each bench and check in that run
-are given in the following table (`make pending`: wall times from each run's files, CPU from
-benches/cpu_monitor.py, which sampled every process working in a sign-off folder, 7528 s in all). The
+this project's own bound of 7,000 core-seconds, which keeps room for a machine 40% slower. The machine ran
+about 36% slower than the one of the run of 2026-12-25, as the unchanged model bench shows (214 s here
+against 157 s there, and 209 s in the CI run of 12:07 UTC today on the same circuit), and the rows added
+with the DAC's rework take about 900 s (doc/notes/bench_failures.rst, section 4). The crossing
+configuration's new fast corner takes 146 s, while its slow and fast corners now share the main
+configuration's tester reads. The configurations run one after another, each with `signoff run -j 8`, and
+every command bench runs its own simulations one at a time inside signoff, so no more simulations ran at
+once than the 8 cores. The main configuration took 974 s. The wall and CPU time of each bench and check in
+that run are given in the following table (`make pending`: wall times from each run's files, CPU from
+benches/cpu_monitor.py, which sampled every process working in a sign-off folder, 7950 s in all). The
 CPU of extraction, DRC, LVS and the planted faults is listed under the check named.
 
 | Configuration | Bench or check | Runs | Longest run (s) | Sum of runs (s) | CPU (s) |
 |---|---|---|---|---|---|
 | kustun | cells (extracted netlists) |  |  |  | 1 |
-| kustun | code_step | 3 | 48 | 124 | 123 |
-| kustun | codes | 3 | 413 | 1192 | 1175 |
-| kustun | detector | 5 | 37 | 177 | 174 |
-| kustun | faults (2 planted faults) |  |  |  | 127 |
-| kustun | function | 3 | 61 | 175 | 172 |
-| kustun | model | 1 | 213 | 213 | 209 |
-| kustun | model_tank | 3 | 16 | 43 | 39 |
+| kustun | code_step | 3 | 52 | 129 | 127 |
+| kustun | codes | 3 | 438 | 1249 | 1233 |
+| kustun | detector | 5 | 34 | 157 | 155 |
+| kustun | faults (2 planted faults) |  |  |  | 140 |
+| kustun | function | 3 | 57 | 169 | 165 |
+| kustun | model | 1 | 218 | 218 | 214 |
+| kustun | model_tank | 3 | 17 | 44 | 41 |
 | kustun | parasitics | 1 | 0 | 0 | 0 |
-| kustun | reference | 3 | 103 | 296 | 292 |
-| kustun | startup | 3 | 179 | 515 | 509 |
-| kustun | trim | 17 | 370 | 3553 | 3514 |
-| kustun_core | cells (extracted netlists) |  |  |  | 24 |
+| kustun | reference | 3 | 108 | 319 | 315 |
+| kustun | startup | 3 | 198 | 585 | 575 |
+| kustun | trim | 17 | 396 | 3832 | 3783 |
+| kustun_core | cells (extracted netlists) |  |  |  | 29 |
 | kustun_core | core_route | 3 | 1 | 2 | 0 |
-| kustun_core | extraction, DRC, LVS |  |  |  | 36 |
+| kustun_core | extraction, DRC, LVS |  |  |  | 41 |
 | kustun_crossings | cells (extracted netlists) |  |  |  | 1 |
-| kustun_crossings | function | 1 | 52 | 52 | 51 |
-| kustun_crossings | startup | 2 | 157 | 306 | 303 |
-| kustun_crossings | trim | 1 | 196 | 196 | 194 |
+| kustun_crossings | function | 1 | 57 | 57 | 56 |
+| kustun_crossings | startup | 2 | 153 | 292 | 290 |
+| kustun_crossings | trim | 2 | 146 | 180 | 179 |
 | kustun_follower | cells (extracted netlists) |  |  |  | 0 |
-| kustun_follower | extraction, DRC, LVS |  |  |  | 14 |
+| kustun_follower | extraction, DRC, LVS |  |  |  | 15 |
 | kustun_follower | follower_ct | 6 | 1 | 3 | 2 |
 | kustun_pair | cells (extracted netlists) |  |  |  | 0 |
 | kustun_pair | extraction, DRC, LVS |  |  |  | 14 |
-| kustun_pair | pair_conductance | 3 | 0 | 1 | 1 |
-| kustun_schematic | startup | 1 | 37 | 37 | 37 |
-| kustun_schematic | trim | 1 | 180 | 180 | 179 |
-| kustun_schematic | untrimmed | 10 | 27 | 240 | 236 |
+| kustun_pair | pair_conductance | 3 | 0 | 1 | 0 |
+| kustun_schematic | startup | 1 | 38 | 38 | 37 |
+| kustun_schematic | trim | 1 | 186 | 186 | 185 |
+| kustun_schematic | untrimmed | 10 | 28 | 253 | 250 |
 | kustun_varactor | cells (extracted netlists) |  |  |  | 25 |
-| kustun_varactor | extraction, DRC, LVS |  |  |  | 37 |
-| kustun_varactor | planted layout fault |  |  |  | 25 |
-| kustun_varactor | varactor_cv | 3 | 1 | 3 | 0 |
+| kustun_varactor | extraction, DRC, LVS |  |  |  | 34 |
+| kustun_varactor | planted layout fault |  |  |  | 28 |
+| kustun_varactor | varactor_cv | 3 | 0 | 1 | 0 |
 
-The longest runs are a corner of the codes bench (413 s of its 60-minute time-out) and a trim run (370 s of
+The longest runs are a corner of the codes bench (438 s of its 60-minute time-out) and a trim run (396 s of
 60 minutes), each well inside a third of its time-out.
 
 ## 3 Use
