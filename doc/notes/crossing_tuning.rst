@@ -15,8 +15,8 @@ corner ff_3v6_cold) reads 5.495%.
 =======
 
 Vcnt1 spans 1.7 to 0.3 V below the supply, while the tank's common mode follows the pair's threshold: a
-fast pair holds it at 0.74 V. At 3.6 V the junctions therefore swing between 1.2 and 2.6 V of reverse
-bias, where their capacitance moves least, and cold lowers the common mode further. About 1.5 pF of the
+fast pair holds it at 0.74 V at -40 C and 0.81 V at 85 C. At 3.6 V and -40 C the junctions therefore swing
+between 1.2 and 2.6 V of reverse bias, where their capacitance moves least. About 1.5 pF of the
 3.8 pF a side does not tune (pair, gate overlap, the bank's drawn wiring, route and readout), which leaves
 5.5%.
 
