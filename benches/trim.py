@@ -61,7 +61,7 @@ READ_BASE.update(Path(os.environ["SIGNOFF_NETLIST"]).read_bytes())
 READ_BASE.update("\n".join(line for line in HEADER_LINES if not OWN_LINES.match(line)).encode())
 for source in DECK_SOURCES:
     READ_BASE.update(source.read_bytes())
-READ_BASE.update(f"{TESTER} {vco_deck.READ_STOP} {vco_deck.AMPLITUDE_STEP}".encode())
+READ_BASE.update(f"{TESTER} {vco_deck.READ_STOP} {vco_deck.AMPLITUDE_STEP} {vco_deck.AMPLITUDE_RELTOL}".encode())
 
 
 def read_key(code):
@@ -82,7 +82,8 @@ def shared_read(code):
             print(f"read_code{code:02d}: shared read {key}", file=sys.stderr)
             return vco_deck.Run(**fields)
         run = vco_deck.transient(folder, f"read_code{code:02d}", code, TESTER.vdd - 1.0, TESTER,
-                                 stop=vco_deck.READ_STOP, step=vco_deck.AMPLITUDE_STEP)
+                                 stop=vco_deck.READ_STOP, step=vco_deck.AMPLITUDE_STEP,
+                                 reltol=vco_deck.AMPLITUDE_RELTOL)
         partial = record.with_suffix(".part")
         partial.write_text(json.dumps(dataclasses.asdict(run)))
         partial.rename(record)

@@ -51,6 +51,14 @@ FINE_STEP = 4e-12
 COARSE_STEP = 8e-12
 AMPLITUDE_STEP = 16e-12
 
+# The runs judged on the tank's amplitude alone also set reltol = 1e-3 in
+# their own deck, against the sign-off's 1e-4. The detector's reading moves
+# by under 0.04% and the amplitude by under 0.12%, while a read takes about
+# a third less CPU (reads of codes 5 and 8 at tt, 11 at ss and 2 at ff, and
+# 61 ns runs of codes 0 and 15 at ss_cold, 0 at ff_hot and 3 at tt, hand-run
+# at 14:50 UTC on 2026-12-26).
+AMPLITUDE_RELTOL = 1e-3
+
 # A run whose stop is a whole number of steps can end on a remainder of
 # 1e-23 s from rounding, which ngspice reports as a timestep too small (seen
 # at tt, 85 C, 8 ps and 81 ns). Every run goes 1 ps past its last window.
@@ -184,10 +192,14 @@ def check_condition(result, condition):
         raise SimulationError(f"{result.log}: ran at {result['run_vdd']} V, not {condition.vdd} V")
 
 
-def transient(folder, name, code, vcnt1, condition, stop=TANK_STOP, step=FINE_STEP, kick=KICK):
-    """Run the VCO from enable at one code and Vcnt1, and measure its last 30 ns."""
+def transient(folder, name, code, vcnt1, condition, stop=TANK_STOP, step=FINE_STEP, kick=KICK, reltol=None):
+    """Run the VCO from enable at one code and Vcnt1, and measure its last 30 ns.
+
+    reltol, where given, overrides the sign-off's own in this deck.
+    """
     run_folder = Path(folder) / name
-    body = overrides(condition) + stimulus(code, vcnt1, run_folder, kick) + control(stop, step)
+    tolerance = f".options reltol={reltol:g}\n" if reltol else ""
+    body = overrides(condition) + tolerance + stimulus(code, vcnt1, run_folder, kick) + control(stop, step)
     result = spice.simulate(run_folder, name, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                             body, TIME_LIMIT, outputs=("tank.txt",))
     check_condition(result, condition)

@@ -75,7 +75,8 @@ def main():
     def read(code, settings=tester.SETTINGS):
         if code not in reads:
             reads[code] = vco_deck.transient(folder, f"read_code{code:02d}", code, TESTER.vdd - 1.0, TESTER,
-                                             stop=vco_deck.READ_STOP, step=vco_deck.AMPLITUDE_STEP)
+                                             stop=vco_deck.READ_STOP, step=vco_deck.AMPLITUDE_STEP,
+                                             reltol=vco_deck.AMPLITUDE_RELTOL)
         return reads[code].reading
 
     result = tester.trim(read, tester.TARGET_READING, tester.SETTINGS)
