@@ -35,7 +35,7 @@ Every figure in this datasheet names its source. "Transistors" means the whole V
 pair and the follower as extracted from their layout (capacitance only), and the DAC, detector, buffer and
 varactor bank as schematics with junction areas, the bank carrying the wiring that its own extraction finds
 as estimated loads. "Model" means the Verilog-A model of section 10 with its parameters from block runs at
-the same corner. Unless stated, a figure comes from the clean-clone CI run started at 14:14 UTC on 2026-12-26 on commit 8228542
+the same corner. Unless stated, a figure comes from the clean-clone CI run started at 14:56 UTC on 2026-12-26 on commit b3e31ed
 (`.ci/run`), called the CI run below.
 
 2 Pins
@@ -102,7 +102,7 @@ give a lower amplitude at a fixed code and trim to higher codes (section 6).
    "Start-up to 90%, highest code", "at most 200 ns", "19.3 ns", "22.4 ns", "18.6 ns", "transistors"
    "Start-up to 90%, lowest code, Vcnt1 = VDD - 1.7 V (own row)", "at most 200 ns", "34.9 ns", "56.3 ns", "29.2 ns", "transistors"
    "Lowest code at 150 ns, Vcnt1 = VDD - 1.7 V (own row)", "at least 0.2 V", "0.644 V", "0.377 V", "0.805 V", "transistors"
-   "Weakest code's amplitude", "at least 0.2 V", "0.830 V", "0.592 V", "0.923 V", "transistors"
+   "Weakest code's amplitude", "at least 0.2 V", "0.8307 V", "0.5925 V", "0.9237 V", "transistors"
    "Reference after a 1 us VDD ramp", "at most 5 us", "0.218 us", "0.214 us", "0.216 us", "transistors"
    "Reference from zero current (own row)", "at most 5 us", "0.445 us", "0.571 us", "0.399 us", "transistors"
    "Vcnt2 within 2 mV after the ramp (own row)", "at most 40 us", "27.1 us", "31.2 us", "23.5 us", "transistors"
@@ -110,8 +110,8 @@ give a lower amplitude at a fixed code and trim to higher codes (section 6).
    "Detector reading at 110 ns against 1 us (own rows)", "at most 0.5%", "0.005%", "0.011%; 0.001% at 3.3 V, 27 C", "0.006%; 0.005% at 3.3 V, 27 C", "detector bench"
    "Amplitude error after trim", "at most 10%", "0.94%", "3.80%", "2.21%", "transistors"
    "Target within the code range (own row)", "0", "0", "0", "0", "transistors"
-   "Amplitude at mid code before trim", "reported", "1.072 V", "0.913 V", "1.136 V", "transistors"
-   "Current-limited regime", "at least 0.5", "0.949", "1.018", "0.858", "transistors"
+   "Amplitude at mid code before trim", "reported", "1.0718 V", "0.9136 V", "1.1365 V", "transistors"
+   "Current-limited regime", "at least 0.5", "0.942", "1.019", "0.854", "transistors"
    "Junction margin, trimmed", "at least 0 V", "0.340 V", "0.014 V", "0.674 V", "transistors"
    "HD3, trimmed, worst over Vcnt1", "at most -30 dBc", "-49.4 dBc", "-48.3 dBc", "-45.3 dBc", "transistors"
    "Tuning range from Vcnt1", "at least 6%", "7.62%", "9.70%", "6.20%", "transistors"
@@ -134,10 +134,10 @@ printed as unmet (three attempts, design review Y1).
    "3.6 V, 85 C", "2.3936 GHz", "2.5631 GHz", "0.614 V"
 
 The band's offset from its centre (2441.75 MHz) at slow and fast process is -79.2 MHz at ss_cold and
-+103.5 MHz at ff_hot. Before trim, the mid code (8) gives 1.072, 0.913 and 1.136 V of tank amplitude at the
-three corners, and 1.033 to 1.111 V over 10 mismatch samples at tt. On schematic transistors, each pair,
++103.5 MHz at ff_hot. Before trim, the mid code (8) gives 1.0718, 0.9136 and 1.1365 V of tank amplitude at the
+three corners, and 1.0338 to 1.1115 V over 10 mismatch samples at tt. On schematic transistors, each pair,
 follower and enable-switch finger a device with its share of the shared diffusions as the extraction reads
-them, the mid code gives 0.995 to 1.073 V over the same 10 samples at tt (kustun_schematic configuration).
+them, the mid code gives 0.9954 to 1.0735 V over the same 10 samples at tt (kustun_schematic configuration).
 
 The corners above pair slow MOS with cold and fast MOS with heat. At every crossing of 3.0/3.3/3.6 V and
 -40/27/85 C with typical, slow and fast MOS and their paired passives, the trimmed amplitude of a nominal
@@ -151,7 +151,7 @@ does not start at Vcnt1 = VDD - 1.7 V at 85 C, and the trimmed code's junction i
 ========
 
 The frequency against Vcnt1 at every corner is shown below at the mid code, from the model (make records,
-run in the CI run's clean clone from 14:40 UTC on 2026-12-26, called the records run below) with the
+run in the CI run's clean clone from 15:16 UTC on 2026-12-26, called the records run below) with the
 transistors' points at tt from the CI run's model bench.
 
 .. image:: figures/frequency_vcnt1.png
@@ -225,12 +225,12 @@ the one below), so this needs a fault in the string or the switch tree, and the 
 fault.
 
 After trim, the amplitude at VDD - 1.0 V is within 0.94, 3.80 and 2.21% of 1.0 V at the three corners and
-within 0.04 to 1.50% over 10 mismatch samples at tt, with the pair and the follower extracted. The
+within 0.00 to 1.52% over 10 mismatch samples at tt, with the pair and the follower extracted. The
 schematic netlists of the pair and the follower give a lower amplitude at a fixed code, so a part
 simulated on them trims to higher codes: 7, 12 and 4 at typical, slow and fast MOS against 5, 11 and 2
 extracted (make sweep-crossings, doc/notes/crossings.rst section 5), and 12 against 11 at slow MOS in the
 kustun_schematic configuration's run. On slow MOS the two codes nearest the target read 2.4%
-below and 2.2% above it at 3.3 V and 27 C, and the rest of the 3.80% at ss_cold is the drift to 3.0 V and
+below and 2.1% above it at 3.3 V and 27 C, and the rest of the 3.80% at ss_cold is the drift to 3.0 V and
 -40 C. At a fixed code the amplitude moves across the
 Vcnt1 span, because the coil's parallel resistance grows as f squared and the bank's loss falls as Vcnt1
 rises. At tt the trimmed code reads -17.9% and +10.5%, and at ss_cold -27.6% and +17.2%, at the ends of the

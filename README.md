@@ -75,8 +75,8 @@ doc/notes/tank_straps.rst and the design review (W8).
 
 ## 2 Results
 
-The figures below come from the CI run on a clean clone started at 14:14 UTC on 2026-12-26, on commit
-8228542 (`.ci/run`, which ran `make check`, with an empty HOME on this 8-core machine). Every figure of the
+The figures below come from the CI run on a clean clone started at 14:56 UTC on 2026-12-26, on commit
+b3e31ed (`.ci/run`, which ran `make check`, with an empty HOME on this 8-core machine). Every figure of the
 main configuration is from the whole VCO with the pair and the follower extracted (capacitance only) and
 the DAC, detector, buffer and varactor bank schematic, the bank with its drawn wiring as estimated loads
 (section 1.1), except the rows marked as the model's. signoff prints such a figure as "on the schematic",
@@ -98,7 +98,7 @@ at mid Vcnt1 (VDD - 1.0 V) unless stated. The datasheet gives the same figures w
 | Start-up to 90%, highest code | at most 200 ns | 19.3 ns | 22.4 ns | 18.6 ns | met |
 | Start-up to 90%, lowest code, Vcnt1 = VDD - 1.7 V (own row) | at most 200 ns | 34.9 ns | 56.3 ns | 29.2 ns | met |
 | Lowest code's amplitude at 150 ns, Vcnt1 = VDD - 1.7 V (own row) | at least 0.2 V | 0.644 V | 0.377 V | 0.805 V | met |
-| Weakest code's amplitude | at least 0.2 V | 0.830 V | 0.592 V | 0.923 V | met |
+| Weakest code's amplitude | at least 0.2 V | 0.8307 V | 0.5925 V | 0.9237 V | met |
 | Reference after a 1 us VDD ramp | at most 5 us | 0.218 us | 0.214 us | 0.216 us | met |
 | Reference from zero current (own row) | at most 5 us | 0.445 us | 0.571 us | 0.399 us | met |
 | Vcnt2 within 2 mV after the ramp (own row) | at most 40 us | 27.1 us | 31.2 us | 23.5 us | met |
@@ -106,10 +106,10 @@ at mid Vcnt1 (VDD - 1.0 V) unless stated. The datasheet gives the same figures w
 | Detector reading at 110 ns against 1 us (own rows) | at most 0.5% | 0.005% | 0.011%, and 0.001% at 3.3 V, 27 C | 0.006%, and 0.005% at 3.3 V, 27 C | met |
 | Trimmed code |  | 5 | 11 | 2 |  |
 | Amplitude error after trim | at most 10% | 0.94% | 3.80% | 2.21% | met |
-| Amplitude error after trim, 10 mismatch samples | at most 10% | 0.04 to 1.50% (10 samples) | | | met |
+| Amplitude error after trim, 10 mismatch samples | at most 10% | 0.00 to 1.52% (10 samples) | | | met |
 | Target within the code range (own rows) | 0 | 0, and 0 in every sample | 0 | 0 | met |
-| Amplitude at mid code before trim | reported | 1.072 V | 0.913 V | 1.136 V | 1.033 to 1.111 V over 10 samples at tt |
-| Current-limited regime | at least 0.5 | 0.949 | 1.018 | 0.858 | met |
+| Amplitude at mid code before trim | reported | 1.0718 V | 0.9136 V | 1.1365 V | 1.0338 to 1.1115 V over 10 samples at tt |
+| Current-limited regime | at least 0.5 | 0.942 | 1.019 | 0.854 | met |
 | Junction margin, trimmed | at least 0 V | 0.340 V | 0.014 V | 0.674 V | met |
 | HD3, trimmed, worst over Vcnt1 | at most -30 dBc | -49.4 dBc | -48.3 dBc | -45.3 dBc | met |
 | Tuning range from Vcnt1 | at least 6% | 7.62% | 9.70% | 6.20% | met |
@@ -152,7 +152,7 @@ The other configurations gave the results in the following table.
 | kustun_varactor | no violation | match | capacitance ratio 1.150 at ff_hot against 1.153 on the faulty extraction (tool item), planted layout fault caught by LVS | SIGNOFF OPEN |
 | kustun_core | no violation | match | TP/TN route imbalance 1.65% within 2% | SIGNOFF PASS |
 | kustun_crossings | | | at slow MOS, 3.0 V, 85 C (ss_3v0_hot) and typical MOS with worst-case passives there (tw_3v0_hot): code 0 starts in 64.0 and 39.3 ns and code 15 in 26.4 and 21.9 ns at Vcnt1 = VDD - 1.0 V; code 0 at VDD - 1.7 V does not start at ss_3v0_hot (0 V at 150 ns, out of reach, pending) and starts in 102.1 ns with 0.349 V at tw_3v0_hot; the tester's code 11 gives 6.91% low at ss_3v0_hot; EN_HV 10.44 mV above VDD at ss, 3.6 V, -40 C; at fast MOS, 3.6 V, -40 C (ff_3v6_cold) the tuning range at the tester's code 2 is 5.495% against 6% (out of reach, pending) | SIGNOFF OPEN |
-| kustun_schematic | | | on schematic transistors at ss_3v0_hot: the tester's code 12 gives 7.87% low; code 0 at VDD - 1.7 V does not start (0 V at 150 ns, out of reach, pending); before trim the mid code gives 0.995 to 1.073 V over 10 mismatch samples at tt (reported) | SIGNOFF OPEN |
+| kustun_schematic | | | on schematic transistors at ss_3v0_hot: the tester's code 12 gives 7.87% low; code 0 at VDD - 1.7 V does not start (0 V at 150 ns, out of reach, pending); before trim the mid code gives 0.9954 to 1.0735 V over 10 mismatch samples at tt (reported) | SIGNOFF OPEN |
 
 The crossing survey (`make sweep-crossings`, doc/notes/crossings.rst, section 5) gives the trimmed
 amplitude of a nominal part within 10% at every crossing of typical, slow and fast MOS with their paired
@@ -162,56 +162,57 @@ The tuning range from Vcnt1 misses the specification's 6% at fast MOS and 3.6 V:
 bank after three attempts (doc/attempts/crossing_tuning_1.rst to crossing_tuning_3.rst) and stands in
 signoff/pending.
 
-The whole CI run took 1468 s of wall time and 8077 s of CPU (7999 s user and 78 s system,
-every child process included, as .ci/run prints it), against 30 minutes and 10,000 core-seconds. That is over
+The whole CI run took 1148 s of wall time and 6397 s of CPU (6334 s user and 63 s system,
+every child process included, as .ci/run prints it), against 30 minutes and 10,000 core-seconds, and within
 this project's own bound of 7,000 core-seconds, which keeps room for a machine 40% slower. The machine ran
-about 36% slower than the one of the run of 2026-12-25, as the unchanged model bench shows (214 s here
-against 157 s there, and 209 s in the CI run of 12:07 UTC today on the same circuit), and the rows added
-with the DAC's rework take about 900 s (doc/notes/bench_failures.rst, section 4). The crossing
-configuration's new fast corner takes 146 s, while its slow and fast corners now share the main
-configuration's tester reads. The configurations run one after another, each with `signoff run -j 8`, and
-every command bench runs its own simulations one at a time inside signoff, so no more simulations ran at
-once than the 8 cores. The main configuration took 974 s. The wall and CPU time of each bench and check in
-that run are given in the following table (`make pending`: wall times from each run's files, CPU from
-benches/cpu_monitor.py, which sampled every process working in a sign-off folder, 7950 s in all). The
+about 26% slower than the one of the run of 2026-12-25, as the unchanged model bench shows (198 s here
+against 157 s there). The tester's reads, the codes bench and the spread before trim run at reltol 1e-3
+(benches/vco_deck.py). The CI run started at 14:14 UTC on the same circuit, with those runs at 1e-4, used
+8077 s of CPU, and its model bench 214 s. The crossing configuration's fast corner takes 122 s, and its slow and fast
+corners share the main configuration's tester reads. The configurations run one after another, each with
+`signoff run -j 8`, and every command bench runs its own simulations one at a time inside signoff, so no
+more simulations ran at once than the 8 cores. The main configuration took 762 s. The wall and CPU time of
+each bench and check in that run are given in the following table (`make pending`: wall times from each
+run's files, CPU from benches/cpu_monitor.py, which sampled every process working in a sign-off folder,
+6287 s in all). The
 CPU of extraction, DRC, LVS and the planted faults is listed under the check named.
 
 | Configuration | Bench or check | Runs | Longest run (s) | Sum of runs (s) | CPU (s) |
 |---|---|---|---|---|---|
 | kustun | cells (extracted netlists) |  |  |  | 1 |
-| kustun | code_step | 3 | 52 | 129 | 127 |
-| kustun | codes | 3 | 438 | 1249 | 1233 |
-| kustun | detector | 5 | 34 | 157 | 155 |
-| kustun | faults (2 planted faults) |  |  |  | 140 |
-| kustun | function | 3 | 57 | 169 | 165 |
-| kustun | model | 1 | 218 | 218 | 214 |
-| kustun | model_tank | 3 | 17 | 44 | 41 |
+| kustun | code_step | 3 | 47 | 126 | 125 |
+| kustun | codes | 3 | 316 | 911 | 898 |
+| kustun | detector | 5 | 33 | 153 | 150 |
+| kustun | faults (2 planted faults) |  |  |  | 126 |
+| kustun | function | 3 | 54 | 157 | 154 |
+| kustun | model | 1 | 201 | 201 | 198 |
+| kustun | model_tank | 3 | 15 | 38 | 34 |
 | kustun | parasitics | 1 | 0 | 0 | 0 |
-| kustun | reference | 3 | 108 | 319 | 315 |
-| kustun | startup | 3 | 198 | 585 | 575 |
-| kustun | trim | 17 | 396 | 3832 | 3783 |
-| kustun_core | cells (extracted netlists) |  |  |  | 29 |
-| kustun_core | core_route | 3 | 1 | 2 | 0 |
-| kustun_core | extraction, DRC, LVS |  |  |  | 41 |
-| kustun_crossings | cells (extracted netlists) |  |  |  | 1 |
-| kustun_crossings | function | 1 | 57 | 57 | 56 |
-| kustun_crossings | startup | 2 | 153 | 292 | 290 |
-| kustun_crossings | trim | 2 | 146 | 180 | 179 |
+| kustun | reference | 3 | 93 | 266 | 265 |
+| kustun | startup | 3 | 170 | 494 | 488 |
+| kustun | trim | 17 | 335 | 2973 | 2938 |
+| kustun_core | cells (extracted netlists) |  |  |  | 19 |
+| kustun_core | core_route | 3 | 0 | 0 | 0 |
+| kustun_core | extraction, DRC, LVS |  |  |  | 31 |
+| kustun_crossings | cells (extracted netlists) |  |  |  | 0 |
+| kustun_crossings | function | 1 | 45 | 45 | 45 |
+| kustun_crossings | startup | 2 | 134 | 252 | 251 |
+| kustun_crossings | trim | 2 | 122 | 146 | 146 |
 | kustun_follower | cells (extracted netlists) |  |  |  | 0 |
-| kustun_follower | extraction, DRC, LVS |  |  |  | 15 |
+| kustun_follower | extraction, DRC, LVS |  |  |  | 12 |
 | kustun_follower | follower_ct | 6 | 1 | 3 | 2 |
 | kustun_pair | cells (extracted netlists) |  |  |  | 0 |
-| kustun_pair | extraction, DRC, LVS |  |  |  | 14 |
+| kustun_pair | extraction, DRC, LVS |  |  |  | 13 |
 | kustun_pair | pair_conductance | 3 | 0 | 1 | 0 |
-| kustun_schematic | startup | 1 | 38 | 38 | 37 |
-| kustun_schematic | trim | 1 | 186 | 186 | 185 |
-| kustun_schematic | untrimmed | 10 | 28 | 253 | 250 |
-| kustun_varactor | cells (extracted netlists) |  |  |  | 25 |
-| kustun_varactor | extraction, DRC, LVS |  |  |  | 34 |
-| kustun_varactor | planted layout fault |  |  |  | 28 |
-| kustun_varactor | varactor_cv | 3 | 0 | 1 | 0 |
+| kustun_schematic | startup | 1 | 28 | 28 | 27 |
+| kustun_schematic | trim | 1 | 124 | 124 | 124 |
+| kustun_schematic | untrimmed | 10 | 16 | 149 | 147 |
+| kustun_varactor | cells (extracted netlists) |  |  |  | 23 |
+| kustun_varactor | extraction, DRC, LVS |  |  |  | 31 |
+| kustun_varactor | planted layout fault |  |  |  | 25 |
+| kustun_varactor | varactor_cv | 3 | 1 | 3 | 0 |
 
-The longest runs are a corner of the codes bench (438 s of its 60-minute time-out) and a trim run (396 s of
+The longest runs are a trim run (335 s of its 60-minute time-out) and a corner of the codes bench (316 s of
 60 minutes), each well inside a third of its time-out.
 
 ## 3 Use
