@@ -21,8 +21,9 @@ def code_run(code):
 
 
 # ---- every code at the corner's own supply and temperature
-# A code is judged over 30 to 60 ns after EN, settled from a 50 mV
-# imbalance, and the codes run side by side since none depends on another.
+# A code is judged over 30 to 60 ns after EN, settled from the 0.3 V kick
+# (vco_deck, timing), and the codes run side by side since none depends on
+# another.
 runs = vco_deck.in_parallel([code_run(code) for code in range(16)])
 amplitudes = [run.amplitude for run in runs]
 for run in runs:

@@ -27,7 +27,7 @@ ALONE = sys.argv[1:] == ["--alone"]
 if sys.argv[1:] and not ALONE:
     raise SystemExit(f"usage: model.py [--alone], not {' '.join(sys.argv[1:])}")
 
-# Both the model and the transistors start from a 50 mV imbalance, take
+# Both the model and the transistors start from a 0.3 V imbalance, take
 # 8 ps steps, whose trapezoidal rule reads both about 0.13% low, and are
 # measured over 31 to 61 ns from EN. At tt the transistors' frequency there
 # is within 0.01% of its value at 111 ns.

@@ -232,7 +232,7 @@ class ModelRun:
 
 
 def model_transient(folder, name, header, netlist, osdi, card, vcnt1, vcnt2, temp, step, stop=TANK_STOP):
-    """Run the compiled model at fixed controls from a 50 mV imbalance, and measure its last 30 ns.
+    """Run the compiled model at fixed controls from a KICK imbalance, and measure its last 30 ns.
 
     card holds the .model parameters; header and netlist are included as in
     every deck, and osdi names the compiled model.
