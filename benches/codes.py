@@ -15,9 +15,7 @@ vcnt1 = condition.vdd - 1.0
 
 
 def code_run(code):
-    return lambda: vco_deck.transient(folder, f"code{code:02d}", code, vcnt1, condition,
-                                      stop=vco_deck.TANK_STOP, step=vco_deck.AMPLITUDE_STEP,
-                                      reltol=vco_deck.AMPLITUDE_RELTOL)
+    return lambda: vco_deck.amplitude_run(folder, f"code{code:02d}", code, vcnt1, condition)
 
 
 # ---- every code at the corner's own supply and temperature

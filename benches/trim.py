@@ -44,9 +44,9 @@ reads = {}
 # a header that differs only in lines that every read sets again or that
 # only this script reads. Their reads are therefore shared over every
 # configuration of one sign-off: a read is keyed by the netlist, the header
-# without those lines, the deck's own sources, the code and the read's
-# settings, and the first run to need it simulates it under a lock while
-# the others wait and take its result. A run whose header differs in
+# without those lines, the deck's own sources (vco_deck.py holds the read's
+# settings) and the code, and the first run to need it simulates it under a
+# lock while the others wait and take its result. A run whose header differs in
 # anything else (process, passives, mismatch seed) has its own key.
 # make signoff clears the store before the first configuration.
 SHARED = vco_deck.ROOT / "build" / "shared_reads"
@@ -61,7 +61,6 @@ READ_BASE.update(Path(os.environ["SIGNOFF_NETLIST"]).read_bytes())
 READ_BASE.update("\n".join(line for line in HEADER_LINES if not OWN_LINES.match(line)).encode())
 for source in DECK_SOURCES:
     READ_BASE.update(source.read_bytes())
-READ_BASE.update(f"{TESTER} {vco_deck.READ_STOP} {vco_deck.AMPLITUDE_STEP} {vco_deck.AMPLITUDE_RELTOL}".encode())
 
 
 def read_key(code):
@@ -81,9 +80,7 @@ def shared_read(code):
             fields["condition"] = vco_deck.Condition(**fields["condition"])
             print(f"read_code{code:02d}: shared read {key}", file=sys.stderr)
             return vco_deck.Run(**fields)
-        run = vco_deck.transient(folder, f"read_code{code:02d}", code, TESTER.vdd - 1.0, TESTER,
-                                 stop=vco_deck.READ_STOP, step=vco_deck.AMPLITUDE_STEP,
-                                 reltol=vco_deck.AMPLITUDE_RELTOL)
+        run = vco_deck.tester_read(folder, code)
         partial = record.with_suffix(".part")
         partial.write_text(json.dumps(dataclasses.asdict(run)))
         partial.rename(record)

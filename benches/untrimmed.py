@@ -14,6 +14,5 @@ from vco_deck import MID_CODE, TESTER  # noqa: E402
 # whatever the corner's supply and temperature, judged over 30 to 60 ns as
 # the codes bench judges every code. No detector reading is taken.
 folder = Path(os.environ["SIGNOFF_DIR"])
-run = vco_deck.transient(folder, f"code{MID_CODE:02d}", MID_CODE, TESTER.vdd - 1.0, TESTER,
-                         stop=vco_deck.TANK_STOP, step=vco_deck.AMPLITUDE_STEP, reltol=vco_deck.AMPLITUDE_RELTOL)
+run = vco_deck.amplitude_run(folder, f"code{MID_CODE:02d}", MID_CODE, TESTER.vdd - 1.0, TESTER)
 print(f"amp_v = {run.amplitude:.4f}")

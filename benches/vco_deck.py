@@ -198,7 +198,7 @@ def transient(folder, name, code, vcnt1, condition, stop=TANK_STOP, step=FINE_ST
     reltol, where given, overrides the sign-off's own in this deck.
     """
     run_folder = Path(folder) / name
-    tolerance = f".options reltol={reltol:g}\n" if reltol else ""
+    tolerance = f".options reltol={reltol:g}\n" if reltol is not None else ""
     body = overrides(condition) + tolerance + stimulus(code, vcnt1, run_folder, kick) + control(stop, step)
     result = spice.simulate(run_folder, name, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                             body, TIME_LIMIT, outputs=("tank.txt",))
@@ -218,6 +218,16 @@ def transient(folder, name, code, vcnt1, condition, stop=TANK_STOP, step=FINE_ST
     return Run(code, vcnt1, condition, frequency, amplitude, hd3,
                result["tank_high"], -result["current"], result["rep_read"] - result["det_read"],
                result["vcnt2_end"], result["core_drop"], result["tank_cm"])
+
+
+def amplitude_run(folder, name, code, vcnt1, condition, stop=TANK_STOP):
+    """A transient judged on the tank's amplitude or the detector's reading alone."""
+    return transient(folder, name, code, vcnt1, condition, stop=stop, step=AMPLITUDE_STEP, reltol=AMPLITUDE_RELTOL)
+
+
+def tester_read(folder, code):
+    """The tester's read of one code at 3.3 V, 27 C and Vcnt1 = VDD - 1.0 V."""
+    return amplitude_run(folder, f"read_code{code:02d}", code, TESTER.vdd - 1.0, TESTER, stop=READ_STOP)
 
 
 # ---- Verilog-A model from enable

@@ -25,7 +25,6 @@ from corners import setup_process  # noqa: E402
 from kustun import measure, tester, waveform  # noqa: E402
 from kustun.errors import MeasurementError  # noqa: E402
 
-TESTER = vco_deck.TESTER
 VDDD = {3.0: 1.08, 3.3: 1.2, 3.6: 1.32}
 PASSIVES = {"tt": "typ", "ss": "wcs", "ff": "bcs"}
 
@@ -74,9 +73,7 @@ def main():
 
     def read(code, settings=tester.SETTINGS):
         if code not in reads:
-            reads[code] = vco_deck.transient(folder, f"read_code{code:02d}", code, TESTER.vdd - 1.0, TESTER,
-                                             stop=vco_deck.READ_STOP, step=vco_deck.AMPLITUDE_STEP,
-                                             reltol=vco_deck.AMPLITUDE_RELTOL)
+            reads[code] = vco_deck.tester_read(folder, code)
         return reads[code].reading
 
     result = tester.trim(read, tester.TARGET_READING, tester.SETTINGS)
