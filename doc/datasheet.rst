@@ -35,7 +35,7 @@ Every figure in this datasheet names its source. "Transistors" means the whole V
 pair and the follower as extracted from their layout (capacitance only), and the DAC, detector, buffer and
 varactor bank as schematics with junction areas, the bank carrying the wiring that its own extraction finds
 as estimated loads. "Model" means the Verilog-A model of section 10 with its parameters from block runs at
-the same corner. Unless stated, a figure comes from the clean-clone CI run started at 14:56 UTC on 2026-12-26 on commit b3e31ed
+the same corner. Unless stated, a figure comes from the clean-clone CI run started at 15:53 UTC on 2026-12-26 on commit c61fe18
 (`.ci/run`), called the CI run below.
 
 2 Pins
@@ -151,7 +151,7 @@ does not start at Vcnt1 = VDD - 1.7 V at 85 C, and the trimmed code's junction i
 ========
 
 The frequency against Vcnt1 at every corner is shown below at the mid code, from the model (make records,
-run in the CI run's clean clone from 15:16 UTC on 2026-12-26, called the records run below) with the
+run in the CI run's clean clone from 16:22 UTC on 2026-12-26, called the records run below) with the
 transistors' points at tt from the CI run's model bench.
 
 .. image:: figures/frequency_vcnt1.png

@@ -70,5 +70,8 @@ codes bench and the spread before trim) then took reltol 1e-3 in their own decks
 clean-clone CI run started at 14:56 UTC on 2026-12-26 (commit b3e31ed) used 6397 s, within the bound, with
 the same trimmed codes. Against the run before, the amplitudes moved by at most 0.12% and the errors
 after trim by at most 0.05 points, and the regime ratio, a ratio of the small differences between two
-codes, by up to 0.7%.
+codes, by up to 0.7%. The run started at 15:53 UTC (commit c61fe18, the same benches with shared
+helpers) gave the same figures but used 8314 s, on a host that ran slowly: the model bench took 266 s
+against 198 s, and several benches' wall time exceeded their CPU time. The bound therefore holds on this
+machine only when it runs at its usual speed.
 

@@ -75,8 +75,8 @@ doc/notes/tank_straps.rst and the design review (W8).
 
 ## 2 Results
 
-The figures below come from the CI run on a clean clone started at 14:56 UTC on 2026-12-26, on commit
-b3e31ed (`.ci/run`, which ran `make check`, with an empty HOME on this 8-core machine). Every figure of the
+The figures below come from the CI run on a clean clone started at 15:53 UTC on 2026-12-26, on commit
+c61fe18 (`.ci/run`, which ran `make check`, with an empty HOME on this 8-core machine). Every figure of the
 main configuration is from the whole VCO with the pair and the follower extracted (capacitance only) and
 the DAC, detector, buffer and varactor bank schematic, the bank with its drawn wiring as estimated loads
 (section 1.1), except the rows marked as the model's. signoff prints such a figure as "on the schematic",
@@ -162,57 +162,61 @@ The tuning range from Vcnt1 misses the specification's 6% at fast MOS and 3.6 V:
 bank after three attempts (doc/attempts/crossing_tuning_1.rst to crossing_tuning_3.rst) and stands in
 signoff/pending.
 
-The whole CI run took 1148 s of wall time and 6397 s of CPU (6334 s user and 63 s system,
-every child process included, as .ci/run prints it), against 30 minutes and 10,000 core-seconds, and within
-this project's own bound of 7,000 core-seconds, which keeps room for a machine 40% slower. The machine ran
-about 26% slower than the one of the run of 2026-12-25, as the unchanged model bench shows (198 s here
-against 157 s there). The tester's reads, the codes bench and the spread before trim run at reltol 1e-3
-(benches/vco_deck.py). The CI run started at 14:14 UTC on the same circuit, with those runs at 1e-4, used
-8077 s of CPU, and its model bench 214 s. The crossing configuration's fast corner takes 122 s, and its slow and fast
-corners share the main configuration's tester reads. The configurations run one after another, each with
+The whole CI run took 1671 s of wall time and 8314 s of CPU (8229 s user and 85 s system,
+every child process included, as .ci/run prints it), against 30 minutes and 10,000 core-seconds. That is over
+this project's own bound of 7,000 core-seconds, which keeps room for a machine 40% slower, because the
+machine ran slowly during the run: the unchanged model bench took 266 s, against 198 s in the CI run
+started at 14:56 UTC (commit b3e31ed) and 157 s in the run of 2026-12-25, and several benches' wall time
+exceeded their CPU time (function 315 s of wall for 209 s of CPU), so the processes were waiting for the
+host. The same benches, with only a change of helpers since, used 6397 s in that 14:56 UTC run (1148 s of
+wall) and 6398 s in the one started at 15:25 UTC (commit 0b524cc), both within the bound, with the same
+figures as this run. The tester's reads, the codes bench and the spread before trim run at reltol 1e-3
+(benches/vco_deck.py); the CI run started at 14:14 UTC on the same circuit, with those runs at 1e-4, used
+8077 s. The crossing configuration's fast corner takes one trim run, and its slow and fast corners share
+the main configuration's tester reads. The configurations run one after another, each with
 `signoff run -j 8`, and every command bench runs its own simulations one at a time inside signoff, so no
-more simulations ran at once than the 8 cores. The main configuration took 762 s. The wall and CPU time of
+more simulations ran at once than the 8 cores. The main configuration took 1130 s. The wall and CPU time of
 each bench and check in that run are given in the following table (`make pending`: wall times from each
 run's files, CPU from benches/cpu_monitor.py, which sampled every process working in a sign-off folder,
-6287 s in all). The
+8176 s in all). The
 CPU of extraction, DRC, LVS and the planted faults is listed under the check named.
 
 | Configuration | Bench or check | Runs | Longest run (s) | Sum of runs (s) | CPU (s) |
 |---|---|---|---|---|---|
 | kustun | cells (extracted netlists) |  |  |  | 1 |
-| kustun | code_step | 3 | 47 | 126 | 125 |
-| kustun | codes | 3 | 316 | 911 | 898 |
-| kustun | detector | 5 | 33 | 153 | 150 |
-| kustun | faults (2 planted faults) |  |  |  | 126 |
-| kustun | function | 3 | 54 | 157 | 154 |
-| kustun | model | 1 | 201 | 201 | 198 |
-| kustun | model_tank | 3 | 15 | 38 | 34 |
+| kustun | code_step | 3 | 66 | 171 | 158 |
+| kustun | codes | 3 | 431 | 1266 | 1106 |
+| kustun | detector | 5 | 50 | 245 | 220 |
+| kustun | faults (2 planted faults) |  |  |  | 176 |
+| kustun | function | 3 | 108 | 315 | 209 |
+| kustun | model | 1 | 289 | 289 | 266 |
+| kustun | model_tank | 3 | 23 | 62 | 51 |
 | kustun | parasitics | 1 | 0 | 0 | 0 |
-| kustun | reference | 3 | 93 | 266 | 265 |
-| kustun | startup | 3 | 170 | 494 | 488 |
-| kustun | trim | 17 | 335 | 2973 | 2938 |
-| kustun_core | cells (extracted netlists) |  |  |  | 19 |
+| kustun | reference | 3 | 165 | 456 | 359 |
+| kustun | startup | 3 | 285 | 832 | 658 |
+| kustun | trim | 17 | 451 | 4046 | 3630 |
+| kustun_core | cells (extracted netlists) |  |  |  | 22 |
 | kustun_core | core_route | 3 | 0 | 0 | 0 |
-| kustun_core | extraction, DRC, LVS |  |  |  | 31 |
-| kustun_crossings | cells (extracted netlists) |  |  |  | 0 |
-| kustun_crossings | function | 1 | 45 | 45 | 45 |
-| kustun_crossings | startup | 2 | 134 | 252 | 251 |
-| kustun_crossings | trim | 2 | 122 | 146 | 146 |
-| kustun_follower | cells (extracted netlists) |  |  |  | 0 |
-| kustun_follower | extraction, DRC, LVS |  |  |  | 12 |
-| kustun_follower | follower_ct | 6 | 1 | 3 | 2 |
+| kustun_core | extraction, DRC, LVS |  |  |  | 44 |
+| kustun_crossings | cells (extracted netlists) |  |  |  | 1 |
+| kustun_crossings | function | 1 | 69 | 69 | 65 |
+| kustun_crossings | startup | 2 | 196 | 375 | 365 |
+| kustun_crossings | trim | 2 | 194 | 236 | 229 |
+| kustun_follower | cells (extracted netlists) |  |  |  | 1 |
+| kustun_follower | extraction, DRC, LVS |  |  |  | 17 |
+| kustun_follower | follower_ct | 6 | 1 | 4 | 2 |
 | kustun_pair | cells (extracted netlists) |  |  |  | 0 |
-| kustun_pair | extraction, DRC, LVS |  |  |  | 13 |
-| kustun_pair | pair_conductance | 3 | 0 | 1 | 0 |
-| kustun_schematic | startup | 1 | 28 | 28 | 27 |
-| kustun_schematic | trim | 1 | 124 | 124 | 124 |
-| kustun_schematic | untrimmed | 10 | 16 | 149 | 147 |
-| kustun_varactor | cells (extracted netlists) |  |  |  | 23 |
-| kustun_varactor | extraction, DRC, LVS |  |  |  | 31 |
-| kustun_varactor | planted layout fault |  |  |  | 25 |
-| kustun_varactor | varactor_cv | 3 | 1 | 3 | 0 |
+| kustun_pair | extraction, DRC, LVS |  |  |  | 17 |
+| kustun_pair | pair_conductance | 3 | 0 | 1 | 1 |
+| kustun_schematic | startup | 1 | 49 | 49 | 46 |
+| kustun_schematic | trim | 1 | 199 | 199 | 196 |
+| kustun_schematic | untrimmed | 10 | 27 | 248 | 235 |
+| kustun_varactor | cells (extracted netlists) |  |  |  | 21 |
+| kustun_varactor | extraction, DRC, LVS |  |  |  | 41 |
+| kustun_varactor | planted layout fault |  |  |  | 23 |
+| kustun_varactor | varactor_cv | 3 | 0 | 1 | 1 |
 
-The longest runs are a trim run (335 s of its 60-minute time-out) and a corner of the codes bench (316 s of
+The longest runs are a trim run (451 s of its 60-minute time-out) and a corner of the codes bench (431 s of
 60 minutes), each well inside a third of its time-out.
 
 ## 3 Use
